@@ -1,0 +1,40 @@
+* staircase: the whole IP's gain and static nonlinearity from a five-level input staircase
+* (rows gain at vicm 0.2 and 0.6, and the stretch rows inl and gain_1v0).
+* Input levels 0, +0.75, +1.5, -0.75, -1.5 mV differential (output to +-150 mV), 6 samples each, on a
+* common mode vicm, through the 20 kohm + 1 pF source; ck, ckb through 1 kohm; modulator load.
+* measure/staircase.py (post) reads the held samples at ck rise + 50 ns, pairs each with the input at
+* its sampling instant (1.5 periods earlier), keeps the reads whose input was steady, and prints
+* gain_vv (least-squares slope) and inl_pct (largest level residual, % of 300 mV).
+.include spice/colamp.spice
+.include benches/lib/source.spice
+.include benches/lib/clocks.spice
+.include benches/lib/modload.spice
+.param vicm=0.4 lv=0.75m
+* levels change 0.5 us after a ck rise (p1 has begun: that sample is not steady and is dropped)
+.param t1=17.5u tl=12u tr=1n
+vdd vdd 0 {vdd}
+vsp sp 0 pwl(0 {vicm}
++ {t1} {vicm} {t1+tr} {vicm+lv/2}
++ {t1+tl} {vicm+lv/2} {t1+tl+tr} {vicm+lv}
++ {t1+2*tl} {vicm+lv} {t1+2*tl+tr} {vicm-lv/2}
++ {t1+3*tl} {vicm-lv/2} {t1+3*tl+tr} {vicm-lv}
++ {t1+4*tl} {vicm-lv} {t1+4*tl+tr} {vicm})
+vsn sn 0 pwl(0 {vicm}
++ {t1} {vicm} {t1+tr} {vicm-lv/2}
++ {t1+tl} {vicm-lv/2} {t1+tl+tr} {vicm-lv}
++ {t1+2*tl} {vicm-lv} {t1+2*tl+tr} {vicm+lv/2}
++ {t1+3*tl} {vicm+lv/2} {t1+3*tl+tr} {vicm+lv}
++ {t1+4*tl} {vicm+lv} {t1+4*tl+tr} {vicm})
+xsrc sp sn inp inn 0 tiasrc
+xck ck ckb 0 clksrc
+xdut inp inn outp outn ck ckb vdd 0 colamp
+xload outp outn heldp heldn ck vdd 0 modload
+.save v(ck) v(heldp) v(heldn) v(sp) v(sn)
+.control
+set num_threads=1
+tran 5n 82u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata staircase.dat v(ck) v(heldp) v(heldn) v(sp) v(sn)
+.endc
+.end

@@ -1,0 +1,132 @@
+# Design notes: failures met on the way, with cause and fix
+
+Each entry names the block, what failed, why, and what changed. Figures name their run (bench or
+scratch run, corner, netlist). Scratch runs are plain ngspice decks on the schematic netlists, not
+committed; the committed benches are named where they show the result.
+
+## invamp
+
+1. **Single-stage gain below the budget (open).** The architecture budgets >= 60 dB at typ and
+   >= 54 dB at slow (R2). The first cut reaches about 43 dB at typ (open-loop AC with DC feedback,
+   typ, schematic: 42.9 dB; 41.5 dB at slow). Cause: the intrinsic gain of the LVT devices at these
+   currents is 100 to 190 (nfet L=4 ~190, pfet L=2 ~105), and the cross-coupled load cannot add gain
+   that survives the swing: in weak inversion the load inverters' conductance grows as
+   cosh(v/n UT) at +-75 mV a side, so a load strong enough to boost the gain latches at the ends of
+   the swing. The input capacitance (~0.6 pF) makes 1/beta ~9.5 in stage 1 and ~13 in stages 2, 3, so
+   the static gain error is 6 to 9 % a stage. First-cut fix: Cs trims (below). Next: the
+   architecture's fallback, a second inverter gain stage in op-amp 1.
+2. **Input pfet W=40 left the P tail in triode at typ** (tp 0.1 V below vdd, tail 3.7 uA; stage-1
+   settling time constant 167 ns, scratch stage-1 run, typ). Fix: input pfet W=60, tail W=40:
+   tail 6.9 uA, time constant ~100 ns.
+3. **Slow corner headroom (open).** At ss, 1.1 V, 0 C the input inverters need ~0.95 V of the 1.1 V to
+   carry their current; the tails are left in triode (P tail Vds ~25 mV) and the tail current falls to
+   ~1.9 uA (scratch stage-1 run, slow): settling time constant ~270 ns against the 130 ns budget, and
+   the whole chain reads ~73 V/V (scratch colamp run, slow). The pfet_01v8_lvt at ss 0 C carries
+   ~15 nA per square at 0.45 V (L=1). Listed in signoff/pending.
+
+## bias
+
+4. **Too little current.** With the triode resistor MR at W/L 0.42/20 the reference gave 0.30 uA and
+   each tail 1.7 uA (stage-1 settling time constant 300 ns at typ). Fix: MR L=10: 0.66 uA at typ,
+   0.49 uA slow 0 C, 0.81 uA fast (scratch bias run).
+
+## Stage (second review, case 1) and vcmref
+
+5. **Joined, floating Cf plates drift.** The first form of the offset fix joined the two Cf output
+   plates to each other, floating, while sampling. That node has no DC path: it integrates the
+   switches' charge from cycle to cycle. The stage's output common mode moved ~5 mV a cycle until
+   the cmfb saturated (cmc at 0.02 V, the op-amp starved; scratch stage-1 run, typ). Fix: a
+   mid-supply reference, `vcmref` (a diode-connected inverter with the cmfb's N/P sizes), on which
+   both plates sit while sampling.
+
+## cmfb
+
+6. **A fast cmfb fights the stage's own common-mode feedback.** With the driver inverter loading only
+   the N tail's gate (~0.3 pF), cmc swung between 0.03 and 0.45 V from phase to phase in a two-cycle
+   limit cycle (scratch stage-1 run, typ). Cause: in the amplify phase the stage's capacitive path
+   already sets the output common mode; a cmfb that acts within the phase fights it. Fix: MCC, a
+   pfet MOS capacitor (~2 pF; ~4 pF after entry 7) on cmc: the cmfb averages over both phases, and cmc holds within
+   0.2 mV over a period.
+
+7. **The common-mode loop rang at typ and oscillated at fast.** The stability bench read pm_cm 24 deg
+   at typ (op-amp 3 amplifying at +-75 mV, crossing ~2.7 MHz) and unstable common-mode loops at fast;
+   the fast transient showed a growing ~6 MHz common-mode oscillation of +-50 to 100 mV in the amplify
+   phase (stability and noise benches, and a scratch stage-1 run, fast). Cause: two low poles in the
+   loop: MCC's at cmc, and the output's own, since the output common mode sits between two
+   current-source tails and has a very high resistance. A larger tail in triode, or a short-L tail,
+   stopped it only by spending current or losing the tail's output resistance (scratch runs). Fix:
+   MRZ, a triode nfet in series with MCC (a lead zero), and MCC doubled. Swept on the stability bench
+   (pm_cm at typ / fast): MRZ 0.42/2 (~50 kohm) with MCC 16/16: 35 deg / unstable; MRZ 0.42/4: 22 /
+   unstable; MRZ 0.42/1: 51 / 41; MRZ 0.42/0.6 (~15 kohm): 55 / 42; the same with a driver of twice
+   the L: 55 / unstable; MRZ 0.42/0.6 with MCC 32/16 (~4 pF): 65 / 55 deg, kept.
+8. **The settling error of ~0.6 % at typ is not the common-mode ringing** (settling bench, typ: 0.60,
+   0.67, 0.63 % before entry 7's fix, 0.63, 0.72, 0.61 % after). In the tenfold-stretched phase the
+   stage's output keeps creeping for ~5 us: the floating summing nodes and shorted bottom plates drift
+   in common mode (a few mV over the phase, switch charge), and the op-amp's gain moves with that
+   operating point (from ~106 to ~133 over the phase, stage 2, typ), which with a 9 % static gain
+   error moves the output by ~0.7 %. Open: the cure is more op-amp gain (entry 1), which shrinks this
+   sensitivity tenfold.
+
+## Gain trims (first cut)
+
+9. **Chain gain 77 V/V at typ without trims** (stage gains 4.64, 4.53, 3.66; scratch colamp run,
+   typ, schematic, DC input). Cause: entry 1. Fix for this first cut: a trim capacitor in each
+   stage's Cs (stage 1: 83 fF, stage 2: 55 fF, stage 3: 40 fF) that restores the nominal gain at the
+   typical corner: 5.00, 5.0, 4.0, chain 99.9 V/V (same run). The function bench then reads 95.2 V/V
+   at typ (settling, entry 8). The trims do not track the op-amp's gain over corners.
+
+## bootsw
+
+10. **A pfet clamp referenced to vdd** (and the precharge pfet doubling as the clamp) leaked 10 to
+    130 nA at ss 0 C with the boot top 0.4 to 0.5 V above vdd: the gate drooped 0.3 V in one on phase.
+    Fix: MP1's gate goes to the switch gate, so it is off while the switch is on.
+11. **pfet_01v8_lvt at L=0.35 leaks ~70 nA at ff 70 C with Vgs = 0** (W=0.42): the boot top bled down
+    to vdd. Fix: MP1, MP2, MP3 at L=0.5 (about 13 times less).
+12. **Gating xg's pull-up from the switch gate lost the ratio fight with MN3 at ss**: the switch never
+    turned on. Fix: MP3 from vdd, gated by en.
+13. **The bottom plate jumping 0 to 1.3 V overshot the boot top to 2.3 V.** Fix: MN2 weak (0.42/16),
+    so the top rises no faster than the limit bleeds it.
+14. **Two stacked pfet diodes as the gate limit** passed at fast (1.74 V) but reached 1.97 V at tt
+    1.3 V and 2.16 V at ss 1.3 V (their threshold moves ~0.3 V over corners), and at fast bled the boost
+    within the input range (7.6 kohm at 0.65 V). Fix: MNC, one nfet diode from the boot top to vdd,
+    its threshold raised by the body effect: bootstress 1.79 V at fast; the crossing ss 1.3 V 0 C
+    reads 1.90 V, over the 1.85 V design rule and under the 1.95 V limit (bootstress, one run).
+15. **The zero-current on-resistance baseline** at +90 ns was taken before b had settled (-0.5 kohm
+    at 0.65 V). Fix: the baseline comes from a separate on phase at the same instant (bootsw bench).
+
+## Bench load (modload) and its reader
+
+16. **An exact bootsw copy read the held difference 0.08 to 0.3 % high**: the charge injected at
+    opening depends on the level. The copy's switch device is W=0.42 (R x 0.5 pF ~7 ns at slow,
+    within 15 ns). Open at fast: 0.077 % against 0.05 % (reader bench), because the gate limit bleeds
+    the boost on the 0.8 V side. Listed in signoff/pending.
+
+## clkgen
+
+17. **Lead (p1e before p1) spread too wide**: an inverter chain read by a NAND gave 4.2 ns (fast) to
+    8.1 ns (slow) against the 5 to 10 ns window; the gate reading the slow edge tripped where the P/N
+    ratio put it, and the LVT pfet moves 2.4 times over corners against 1.4 for the nfet. A weak-PMOS
+    inverter detector was worse (1.84 ratio). Fix: a long-L nfet discharge read by a detector whose
+    pull-up is on only during the lead, so its trip follows the nfet threshold: ratio 1.43.
+18. **pfet leakage at fast**: L=0.35 pfets leak 190 nA/um at ff 70 C, 9 uW in all. Fix: every pfet
+    at L=0.5: 2.45 uW at fast, loads included (clkgen bench).
+19. **Open, outside the three corners**: the lead reads 4.64 ns at ff 1.3 V 0 C and 10.33 ns at ss
+    1.1 V 70 C (clkgen bench, one run each); a MOS delay with no reference spreads ~2.2 times over the
+    whole range against a 2 times window. A lead starved from `bias` would need a port on clkgen.
+
+## Benches
+
+20. **Holding floating nodes with 1e15 ohm resistors failed R6** in the noise bench (the .op 0.73 V off
+    the transient at typ). Fix: noiseless 1e15 H inductors; and the outputs and cmc are held too,
+    since with current-source tails and a slow cmc the common mode has no static level of its own
+    (85 mV off at fast otherwise).
+21. **ngspice's transient cannot take a 1e18 H hold** (time step too small): the stability bench's
+    hold is 1 H in the transient and altered to 1e18 H for .op and .ac.
+22. **A single frozen phase drives cmc to that phase's own balance**, hundreds of mV from its
+    periodic level at slow: the stability bench holds cmc and the boot bottom plates at their
+    transient levels.
+23. **The first settling bench stretched the phase by slowing the clock's time**, which also slowed
+    the edge that ends the phase tenfold (stage 2 read 103 %). Fix: the clock's time stands still in
+    the middle of the phase; the edges keep their 5 ns.
+24. **`{vdd}` in a .control section is not a parameter**: the mismatch bench's figures failed. Fix:
+    .csparam for every parameter that a control section reads.
