@@ -33,8 +33,8 @@ The figures of the last whole sign-off run are in build/signoff/colamp/spec/tabl
 | gain (staircase, vicm 0.2 / 0.6) | 90 to 110 V/V | 95.2 / 95.0 | 90.3 / 91.2 | 92.2 / 91.9 | met |
 | settle_s1, s2, s3 (settling) | <= 0.2 % | 0.61, 0.69, 0.60 | 2.26, 1.34, 0.88 | 0.73, 0.77, 0.71 | open |
 | mm_gain (mismatch, 40 seeds, 0 / 70 C) | >= 0.95 | | 0.025 / 0.2 | | open |
-| mm_cm (mismatch) | <= 60 mV | | 42.9 worst seed | | met |
-| mm_clip (mismatch) | <= 3 % | | 1.93 worst seed | | met |
+| mm_cm (mismatch) | <= 60 mV | | 43.8 worst seed | | met |
+| mm_clip (mismatch) | <= 3 % | | 2.06 worst seed | | met |
 | boot_ron (bootsw) | <= 10 kohm | | 2.85 | | met |
 | boot_ratio (bootsw) | <= 2 | | 1.43 | | met |
 | boot_stress (bootstress) | <= 1.95 V | | | 1.79 | met |

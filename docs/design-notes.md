@@ -7,8 +7,8 @@ committed; the committed benches are named where they show the result.
 ## invamp
 
 1. **Single-stage gain below the budget (open).** The architecture budgets >= 60 dB at typ and
-   >= 54 dB at slow (R2). The first cut reaches about 43 dB at typ (open-loop AC with DC feedback,
-   typ, schematic: 42.9 dB; 41.5 dB at slow). Cause: the intrinsic gain of the LVT devices at these
+   >= 54 dB at slow (R2). The first cut reaches 41.9 dB at typ at zero output and 40.9 dB at the
+   least over +-75 mV a side (stability bench, typ, schematic); 38.1 dB at slow, 39.4 dB at fast. Cause: the intrinsic gain of the LVT devices at these
    currents is 100 to 190 (nfet L=4 ~190, pfet L=2 ~105), and the cross-coupled load cannot add gain
    that survives the swing: in weak inversion the load inverters' conductance grows as
    cosh(v/n UT) at +-75 mV a side, so a load strong enough to boost the gain latches at the ends of
@@ -20,8 +20,9 @@ committed; the committed benches are named where they show the result.
    tail 6.9 uA, time constant ~100 ns.
 3. **Slow corner headroom (open).** At ss, 1.1 V, 0 C the input inverters need ~0.95 V of the 1.1 V to
    carry their current; the tails are left in triode (P tail Vds ~25 mV) and the tail current falls to
-   ~1.9 uA (scratch stage-1 run, slow): settling time constant ~270 ns against the 130 ns budget, and
-   the whole chain reads ~73 V/V (scratch colamp run, slow). The pfet_01v8_lvt at ss 0 C carries
+   ~1.9 uA (scratch stage-1 run, slow): settling time constant ~270 ns against the 130 ns budget;
+   settle_s1 2.26 % (settling bench, slow) and a chain gain of 90.3 V/V (staircase, slow, vicm 0.2),
+   at the edge of the gain row. The pfet_01v8_lvt at ss 0 C carries
    ~15 nA per square at 0.45 V (L=1). Listed in signoff/pending.
 
 ## bias
