@@ -1,4 +1,4 @@
-* stage1: input sample-and-hold and first gain stage, gain 5 (Cs = 5 units, Cf = 1 unit of 206 fF).
+* stage1: input sample-and-hold and first gain stage, gain 5 (Cs = 5 units + an 83 fF trim, Cf = 1 unit of 206 fF).
 * Auto-zeroed, non-flip-around SC gain stage (architecture.md, "Signal path and phases"):
 *   sampling (s, early se): bootstrapped switches put vin on the Cs bottom plates (bp, bn); the op-amp's
 *     summing nodes (gp, gn) are shorted to its outputs (auto-zero, opened first on se: bottom-plate
