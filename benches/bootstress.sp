@@ -1,18 +1,4 @@
-bootstress: largest voltage across any two terminals of any device of bootsw, a from 0 to vdd (row boot_stress, judged at fast)
-* The switch is clocked as in benches/bootsw.sp (bench clock through kit inverters, on while ck is
-* high: 1 + 2k .. 2 + 2k us) with b on stage 1's Cs (5 x 200 fF). The tracked side a is an ideal
-* source (the stiffest drive, so the boot node moves as fast as the switch lets it):
-*   0 .. 2 us      start-up: vdd and a ramp together from 0 (a at the rail while the supply rises)
-*   2.5 .. 34.5 us a held at 0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 V and vdd, two clock periods each
-*                  (changed in the off phase, so each level meets two on-edges and two off-edges)
-*   34.5 .. 44.5   over-range steps of 5 ns: 0.2 V -> vdd in the middle of an on phase, vdd -> 0 in
-*                  the middle of an on phase, 0 -> vdd on an on-edge, vdd -> 0 on an off-edge,
-*                  0 -> vdd on an off-edge (held through the next on phase)
-*   44.5 .. 64.5   a ramps 0 -> vdd -> 0 over 10 us each way (through five on phases each)
-* For every device the six pairs of its four terminals (d g s b; c0 c1 for the capacitor) are read
-* from the inner nets, and the largest |v(i) - v(j)| over the whole run is kept. vpair_max_v is the
-* largest of them; each device's own largest is printed beside it. The device list follows
-* xschem/bootsw.sch: a device added there is added here.
+bootstress: largest voltage across any terminal pair of bootsw, a swept from 0 to vdd (row boot_stress)
 .include benches/lib/clocks.spice
 
 vdut vddd 0 pwl(0 0 2u {vdd})
@@ -29,12 +15,14 @@ xi2 enb en vddi 0 benchinv
 
 x1 a b en enb vddd 0 bootsw
 
+* a: start-up ramp, eight held levels, over-range steps on and between edges, slow ramp
 va a 0 pwl(0.0000u 0 2.0000u {vdd} 2.5000u {vdd} 2.5010u 0 6.5000u 0 6.5010u 0.2 10.5000u 0.2 10.5010u 0.4
 + 14.5000u 0.4 14.5010u 0.6 18.5000u 0.6 18.5010u 0.8 22.5000u 0.8 22.5010u 1.0 26.5000u 1.0
 + 26.5010u 1.2 30.5000u 1.2 30.5010u {vdd} 34.5000u {vdd} 34.5010u 0.2 35.5000u 0.2 35.5050u {vdd}
 + 37.5000u {vdd} 37.5050u 0 39.0000u 0 39.0050u {vdd} 40.0000u {vdd} 40.0050u 0 42.0000u 0
 + 42.0050u {vdd} 44.5000u {vdd} 44.5010u 0 54.5000u {vdd} 64.5000u 0)
 
+* b: stage 1's Cs, 5 units
 xcs1 b 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
 xcs2 b 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
 xcs3 b 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
@@ -47,6 +35,9 @@ xcs5 b 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
 .control
 set num_threads=1
 run
+
+* every device's six terminal pairs, in the order of xschem/bootsw.sch
+* A device added to bootsw must be added here too.
 * MS, the switch: d g s b = v(a) v(x1.gate) v(b) 0
 let p = vector(6)
 let p[0] = vecmax(abs(v(a) - v(x1.gate)))

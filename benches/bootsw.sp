@@ -1,17 +1,4 @@
-bootsw: on-resistance of the bootstrapped switch over a = 0.2 .. 0.65 V (rows boot_ron, boot_ratio, judged at slow)
-* The switch (a driven by an ideal source, b loaded by stage 1's Cs, 5 x 200 fF) is clocked from the
-* bench clock (ck, ckb: 500 kHz, 5 ns edges through 1 kohm) through kit inverters: enb = not ck,
-* en = not enb, so the switch is on while ck is high: on phase n lasts from 2n - 1 to 2n us.
-* On phase 1 follows the supply ramp (the switch starts from rest) and is not read.
-* Each level of a (0.2, 0.3, 0.4, 0.5, 0.6, 0.65 V) is set in the off phase before on phase 2 + 2i
-* and held for two on phases: in the first no current flows, in the second 1 uA is drawn from b
-* from on-edge + 100 ns to on-edge + 900 ns. With b settled (R_on x 1 pF ~ 3 ns), the second adds
-* R_on x 1 uA (~3 mV, small against Vgs - Vt ~ 0.3 V) to v(a) - v(b).
-* R_on = (vab(second, edge + 880 ns) - vab(first, edge + 880 ns)) / 1 uA: the same instant of the
-* phase in both, the end of the on phase, where the boot capacitor has lost the most charge (the
-* worst case); the reading without current removes any offset (leakage, charge left by the edge).
-* Also printed (not rows): R_on at 0.65 V, the mean power of the switch alone, and the charge that
-* en and enb draw on each of their edges, over vdd (their effective input capacitance).
+bootsw: on-resistance of the bootstrapped switch over a = 0.2 to 0.65 V (rows boot_ron, boot_ratio)
 .include benches/lib/clocks.spice
 
 * supplies: the switch (vdut, its own so its power can be read) and the bench's clock inverters.
@@ -58,6 +45,8 @@ set num_threads=1
 run
 let vab = v(a) - v(b)
 * level i: on phase without current from 3 + 4i us, with current from 5 + 4i us
+* Both are read at on-edge + 880 ns, where the boot capacitor has lost the most charge. The reading
+* without current removes the offset left by leakage and by the edge.
 meas tran z0 find vab at=3.88u
 meas tran e0 find vab at=5.88u
 meas tran z1 find vab at=7.88u

@@ -1,18 +1,4 @@
 * clkgen: non-overlap, early lead, fall after ck, edges and power of the two-phase clock generator (rows clk_*)
-* The generator runs from clksrc (500 kHz, 5 ns edges, 1 kohm a side) with 150 fF on each output (a MIM
-* unit of 8.5 x 8.5 um: the en/enb inputs of up to 9 bootstrapped switches plus wiring, until bootsw
-* exists; 150 fF typ, 170 fF slow (cap high), 130 fF fast (cap low)). The supply ramps from 0 in 1 us. A second generator, on its
-* own supply and clocks, gets ck and ckb swapped, so that one of the two starts with its ck low and the
-* other with its ck high; both are measured. Figures are taken over the 4 clock edges from 3 to 6 us,
-* at vdd/2 unless named:
-*   nonoverlap_min_ns, _max_ns  one phase's fall to the other phase's rise
-*   early_min_ns, _max_ns       p1e (p2e) fall before p1 (p2) fall
-*   fall_after_ck_min_ns        p1 (p2) fall after the mid-rail crossing of the ck edge that ends it
-*   rise_max_ns, fall_max_ns    10-90 % of all eight outputs
-*   p_uw                        mean power of the first generator's supply over 2 periods, loads included
-* and, for the report: early_rise_lag_min_ns (p1e rise after p1 rise; >= 0 means "with or after"),
-* align_max_ns (largest offset of p1b, p1eb, p2b, p2eb from their phases), ck_cin_ff (charge into the ck
-* pin over its rising edge, over vdd: the input capacitance that the clock source sees).
 .include benches/lib/clocks.spice
 .csparam vddc = {vdd}
 
@@ -25,7 +11,7 @@ xclk2 ck2 ckb2 0 clksrc
 xdut ck ckb p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
 xdut2 ckb2 ck2 q1 q1b q1e q1eb q2 q2b q2e q2eb vdd2 0 clkgen
 
-* 150 fF a output: one MIM unit each (bench load)
+* 150 fF an output: one MIM unit, the en and enb pins of up to 9 bootstrapped switches plus wiring
 .subckt clkload150f a vss
 xc a vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 .ends clkload150f
@@ -165,6 +151,7 @@ let fall_after_ck_min_ns = fa_min*1e9
 let rise_max_ns = tr_max*1e9
 let fall_max_ns = tf_max*1e9
 let p_uw = -isup*vddc*1e6
+* early rise lag >= 0: p1e rises with or after p1
 let early_rise_lag_min_ns = lag_min*1e9
 let align_max_ns = al_max*1e9
 let ck_cin_ff = qck/vddc*1e15

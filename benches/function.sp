@@ -1,8 +1,4 @@
-* function: the whole IP amplifying a 1 kHz, 3 mVppd sine from the transimpedance source (row function_typ).
-* Source 20 kohm + 1 pF a side, common mode vicm; clocks ck, ckb 500 kHz with 5 ns edges through 1 kohm;
-* each output loaded by the modulator's 0.5 pF sampling capacitor behind its switch (benches/lib).
-* The held samples (read at ck rise + 50 ns) over 1 ms are fitted with a 1 kHz sine by measure/function.py
-* (post), which prints gain_vv = output amplitude / input amplitude.
+* function: the whole IP amplifying a 1 kHz, 3 mVppd sine (row function_typ)
 .include spice/colamp.spice
 .include benches/lib/source.spice
 .include benches/lib/clocks.spice

@@ -1,13 +1,4 @@
-* mismatch: stage 1 under device and capacitor mismatch, one seed a run (rows mm_gain, mm_cm, mm_clip;
-* judged at the slow corner at 0 and 70 C over 40 fixed seeds).
-* Stage 1 with the clock generator and the bias, loaded by stage 2 (its input switches and Cs), driven
-* through the 20 kohm + 1 pF source by five levels 0, +15, +30, -15, -30 mV differential: the stage-1
-* output spans 300 mVppd. Each level lasts 3 periods; stage 1's output is read at the end of its amplify
-* phase (ck rise - 3 ns) in the third. Figures (specification, Interpretation):
-*   gain_ok   1 when the gain over every segment between adjacent levels is within 3 % of 5, else 0
-*   clip_pct  largest |gain of an outer segment (75 to 150 mV from the centre) - centre gain| over the
-*             centre gain (-75 to +75 mV), in % (the absolute value: an expanding segment counts too)
-*   cm_err_mv largest |output common mode - vdd/2| over the levels
+* mismatch: stage 1 under device and capacitor mismatch, one seed a run (rows mm_gain, mm_cm, mm_clip)
 .include spice/stage1.spice
 .include spice/stage2.spice
 .include benches/lib/source.spice
@@ -38,6 +29,7 @@ set num_threads=1
 tran 5n 47.5u 0 10n
 let od = v(o1p) - v(o1n)
 let oc = (v(o1p) + v(o1n))/2 - vdd_c/2
+* stage 1's output 3 ns before the end of its amplify phase, third period of each level
 meas tran y0 find od at=22.997u
 meas tran y1 find od at=28.997u
 meas tran y2 find od at=34.997u
@@ -65,6 +57,7 @@ let emax = (e12 + e34 + abs(e12 - e34))/2
 let gain_ok = emax le 0.03
 let k1 = abs(gcent - gseg1)
 let k4 = abs(gcent - gseg4)
+* clip counts an expanding outer segment too
 let clip_pct = 100*((k1 + k4 + abs(k1 - k4))/2)/abs(gcent)
 let a01 = (abs(c0) + abs(c1) + abs(abs(c0) - abs(c1)))/2
 let a23 = (abs(c2) + abs(c3) + abs(abs(c2) - abs(c3)))/2

@@ -1,42 +1,8 @@
-* noise: input-referred noise of the IP, 1 Hz to 1 kHz: an estimate from .noise in the amplify phase plus
-* kT/C, on the schematic (row noise; finding R6). ngspice has no periodic noise analysis and its devices are
-* silent in transient, so the figure is an estimate, built as the specification's Interpretation says:
-*   the sampled variance (kT/C of every sampling, and each stage's noise at the end of its amplify phase,
-*   .noise integrated to 1 GHz, far past every loop bandwidth) is referred to the input by the stage gains;
-*   its white part spreads evenly over 0 to 250 kHz, of which 1 Hz to 1 kHz is 1/250; the flicker part from
-*   .noise is integrated over 1 Hz to 1 kHz directly (without the auto-zero's help: an upper bound). The
-*   source's own noise (20 kohm + 1 pF a side) is not the IP's: it is printed beside (vn_src_uvrms).
-* The circuit is the whole IP (colamp) with the bench's source (vicm 0.4 V, no signal), clock (ck, ckb) and
-* modulator load, run three ways:
-*   1. a 12 us transient with the clock running (periodic from ~6 us): every level is read 20 ns before the
-*      ends of the phases at 11 us (p2, ck low: stages 1 and 3 amplify, stage 2 samples) and 12 us (p1);
-*   2. the p2 state: ck held low (clkgen holds p2 high, p1 low): .op, then .noise at stage 1's and stage 3's
-*      outputs, each loaded as in the IP (stage 1 by stage 2 sampling, stage 3 by the modulator load);
-*   3. the p1 state: ck held high: .op, then .noise at stage 2's output (loaded by stage 3 sampling), at the
-*      voltage across stage 1's Cs (the source's share) and at stage 1's sampled summing-node charge.
-* Held nodes (R6). With the clock stopped, an amplifying stage's summing nodes (gp, gn) and shorted Cs bottom
-* plates (bp, bn) and the gates of the bootstrapped switches that are on (gate, with top behind it) have no
-* DC path: gmin and leakage (the off nfet at a bootsw's bot) would set them in .op. And each op-amp's common
-* mode has no static level equal to the running one: both its tails are current sources (vbp, cmc), and
-* its slow common-mode loop (cmc, ~4 pF) leaves cmc between the two phases' static levels, so a stopped-clock
-* .op moves the outputs' common mode by tens of mV (28 mV at slow with cmc free; 85 mV at fast with cmc
-* alone held). So every stage's outputs and cmc are held too, in both states. Each hold is `nzhold`: a
-* noiseless 1e15 H inductor (a DC short; at 1 Hz 6e15 ohm against a node's ~1e11 ohm, so open over the whole
-* noise band) in series with a noiseless resistor, 1 ohm while the hold is on, 1e30 ohm (open) while it is
-* off and in the transient, to a source at the transient's level. bn follows bp through the closed
-* bottom-plate switch. A 1e15 ohm resistor in place of the inductor does not hold: run so at typ, the .op
-* ended 0.73 V off the transient.
-* Check: in each state the .op must match the transient within 5 mV at gp, gn, bp, bn, cmc of every stage,
-* at each op-amp's tail nodes (tp, tn) and common-mode sense node (xcm.sns), at the gates and tops of the
-* held switches, at vbp and at the four clock phases (the held nodes match by construction; the others
-* show that the held circuit sits where the running one does). op_dev_mv prints the largest difference,
-* and the log line "op_dev at" says where. If it is over 5 mV, or if the resampled transient is off its
-* grid, the figure is made impossible: 1e6 is added to vn_in_uvrms (a fail, by design).
-* Run with SPARSE (KLU breaks .noise). The gains that refer the noise to the input are the nominal ones,
-* 5, 5 and 4 (the gain rows hold the whole chain within 10 %).
+* noise: input-referred noise of the IP from 1 Hz to 1 kHz, an estimate from .noise plus kT/C (row noise)
 .include spice/colamp.spice
 .include benches/lib/source.spice
 .include benches/lib/clocks.spice
+* KLU breaks .noise, so the sparse solver is used
 .option sparse
 .param vicm=0.4
 .csparam vddv = {vdd}
@@ -59,7 +25,9 @@ XCLP heldp vss sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 XCLN heldn vss sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
 .ends nzload
 
-* hold of a node n (R6): noiseless switchable resistor, 1e15 H inductor, level source vl
+* hold of a node n: noiseless switchable resistor, 1e15 H inductor, level source vl
+* The inductor is a DC short and open over the whole noise band. A 1e15 ohm resistor in its place
+* did not hold (the .op ended 0.73 V off the transient at typ).
 .subckt nzhold n
 rsw n m 1e30 noisy=0
 lh m lvl 1e15
@@ -88,6 +56,8 @@ eq5 nq5 nq4 xa.xs1.bn 0 1
 eq6 cq nq5 xa.xs1.fn 0 1
 
 * holds: each stage's outputs, cmc, summing nodes, bottom plate and the gates of its nine switches
+* With the clock stopped these nodes have no DC path, and the current-source tails leave each op-amp's
+* common mode tens of mV off its running level, so all are held at the transient's levels.
 xh1op xa.o1p nzhold
 xh1on xa.o1n nzhold
 xh1gp xa.xs1.gp nzhold
@@ -474,7 +444,7 @@ let vn_src_uvrms = 1e6*sqrt({$nps}.var_src/250)
 let ktc_sim_ratio = {$npq}.var_cq/ktc1
 let dp2 = {$opp2}.dev_p2
 let op_dev_mv = (dev_p1 + dp2 + abs(dev_p1 - dp2))/2
-* R6: an operating point off the transient by more than 5 mV (or a transient read off its grid) makes the
+* an operating point off the transient by more than 5 mV (or a transient read off its grid) makes the
 * figure impossible: 1e6 uVrms is added to it (a fail, by design)
 let vn_in_uvrms = vn_est + 1e6*((op_dev_mv gt 5) + ({$trp}.grid_ok eq 0))
 echo "op_dev at: $devat_p2 (p2 state), $devat_p1 (p1 state)"

@@ -1,14 +1,11 @@
-* power: supply power of the whole IP with the clocks running, from a transient (row power, at typ).
-* The IP alone is fed from vdd; the bench's modulator load has its own supply (vddl), and the clock
-* sources drive ck, ckb through 1 kohm as in every bench. Mean supply current over 20 periods after a
-* 20 us start-up, input a 1.5 mV differential level on vicm. Also prints each op-amp's tail current
-* and the bias current at the end of the run (findings R3, R8) and the clock generator's share.
+* power: supply power of the whole IP with the clocks running (row power)
 .include spice/colamp.spice
 .include benches/lib/source.spice
 .include benches/lib/clocks.spice
 .include benches/lib/modload.spice
 .param vicm=0.4 vid=1.5m
 vdd vdd 0 {vdd}
+* the bench load on its own supply, out of the figure
 vddl vddl 0 {vdd}
 vsp sp 0 {vicm+vid/2}
 vsn sn 0 {vicm-vid/2}

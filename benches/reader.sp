@@ -1,19 +1,10 @@
 reader: the modulator load and its read-out on a known held level (row reader)
-* outp, outn come from ideal sources at vdd/2 +- 150 mV: +300 mV differential for the first three
-* clock periods, then -300 mV (swapped at 5.5 us, while ck is high and the load holds) for the
-* last two, so a sign or a swapped pair shows. The load (benches/lib/modload.spice) tracks while ck
-* is low and holds from ck's rising edge; the held difference is read, as every bench reads it, at
-* ck rise + 50 ns: at 5.05 us (expect +0.300 V) and at 9.05 us (expect -0.300 V).
-* err_pct = the larger |read - known| / |known|, in %. A read after the reset (a reset that starts
-* at ck rise) returns ~0 V and gives ~100 %.
-* Also printed (not rows), on the period from 7 us: the reset's start after ck's mid-rise, the time
-* from the reset's end to the track switch's enable, and the held node's distance from vdd/2 at
-* the end of the reset.
 .include benches/lib/clocks.spice
 .include benches/lib/modload.spice
 
 vsup vdd 0 pwl(0 0 0.5u {vdd})
 xclk ck ckb 0 clksrc
+* +300 mV held for three periods, then -300 mV, so a sign or a swapped pair shows
 vop outp 0 pwl(0 {vdd/2+0.15} 5.5u {vdd/2+0.15} 5.51u {vdd/2-0.15})
 von outn 0 pwl(0 {vdd/2-0.15} 5.5u {vdd/2-0.15} 5.51u {vdd/2+0.15})
 xload outp outn heldp heldn ck vdd 0 modload
@@ -33,6 +24,7 @@ let ev = vector(2)
 let ev[0] = e1
 let ev[1] = e2
 let err = vecmax(ev)
+* reset start, track enable after the reset, and the reset's residue, on the period from 7 us
 let ckx = v(ck) - 0.5 * v(vdd)
 let rstx = v(xload.rst) - 0.5 * v(vdd)
 let enx = v(xload.en) - 0.5 * v(vdd)

@@ -1,13 +1,4 @@
-* settling: each stage's settling error at the end of its amplify phase (rows settle_s1, settle_s2, settle_s3).
-* The input steps from -1.5 mV to +1.5 mV differential; the step reaches stage 1's amplify phase
-* [22, 23] us, stage 2's [23, 24] us and stage 3's [24, 25] us (ck low = p2: stages 1 and 3 amplify;
-* ck high = p1: stage 2 amplifies). Run 0 uses the normal clock; runs 1, 2, 3 stretch that one phase
-* tenfold (the clock's own time stands still for 9 us from the middle of the phase) with the same
-* input; each phase end is read 10 ns before the ck edge that ends it. Settling
-* error of a stage (specification, Interpretation) = |v(end of its phase) - v(end of the stretched
-* phase)| / (its output step) in %, the step being the change from its previous amplify phase.
-* The clock is a bench source (the same 5 ns edges and 1 kohm as benches/lib/clocks.spice), written as
-* a behavioural source so that one phase can be stretched; stage 3 drives the modulator load.
+* settling: each stage's settling error at the end of its amplify phase (rows settle_s1, settle_s2, settle_s3)
 .include spice/colamp.spice
 .include benches/lib/source.spice
 .include benches/lib/modload.spice
@@ -19,6 +10,8 @@ vdd vdd 0 {vdd}
 vsp sp 0 pwl(0 {vicm-vstep/2} 20.5u {vicm-vstep/2} 20.501u {vicm+vstep/2})
 vsn sn 0 pwl(0 {vicm+vstep/2} 20.5u {vicm+vstep/2} 20.501u {vicm-vstep/2})
 xsrc sp sn inp inn 0 tiasrc
+
+* The clock is a behavioural source, so that one phase can be stretched.
 * clock: warped time tw, then a trapezoid that rises at tper/2 and falls at tper in tw
 .func tw(t) {(t < ts) ? t : ((t < ts+dx) ? ts : t - dx)}
 .func ph(t) {tw(t) - tper*floor(tw(t)/tper)}
@@ -35,6 +28,7 @@ xload outp outn heldp heldn ck vdd 0 modload
 set num_threads=1
 * run 0: normal clock
 tran 2n 25.5u 0 2n
+* the step reaches the amplify phases of stage 1 at [22, 23] us, stage 2 at [23, 24] us, stage 3 at [24, 25] us
 let d1 = v(xdut.o1p) - v(xdut.o1n)
 let d2 = v(xdut.o2p) - v(xdut.o2n)
 let d3 = v(outp) - v(outn)
@@ -82,8 +76,7 @@ let step_s3_mv = 1000*(($s3e) - ($s3p))
 echo "step_s1_mv = $&step_s1_mv"
 echo "step_s2_mv = $&step_s2_mv"
 echo "step_s3_mv = $&step_s3_mv"
-* each stage's gain over the step, beside its capacitor ratio (finding R4): 5, 5, 4 nominal, each with
-* its first-cut trim (Cs + 0.40, + 0.54, + 0.39 unit) for the op-amp's finite gain
+* each stage's gain over the step, beside its capacitor ratio
 let gain_s1 = step_s1_mv/(2000*vstep_c)
 let gain_s2 = step_s2_mv/step_s1_mv
 let gain_s3 = step_s3_mv/step_s2_mv

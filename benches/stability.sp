@@ -1,75 +1,4 @@
-* stability: each op-amp's differential and common-mode loops, in its amplify and its sampling (auto-zero)
-* configuration, at output levels 0 and +-75 mV a side; the op-amps' open-loop DC gain at five output
-* levels; the operating point checked against a transient (rows pm_dm, pm_cm; findings R1, R2, R6, R7).
-*
-* Circuit. The whole chain as in spice/colamp.spice (clkgen, bias, three stages, wire loads), with the
-* stages taken from build/benchlib/loopprobe_stages.spice (written from spice/stage*.spice by
-* benches/lib/make_loopprobe.py at every build: make benchlib): line-for-line copies whose op-amp
-* outputs (akp, akn) and tail gate (mka) are brought out beside the stage's outputs (okp, okn) and the
-* cmfb's output (mkc). Between them sit the probes vtpk, vtnk, vtck (0 V) and itpk, itnk, itck (0 A):
-* with every probe at zero and every hold off (below) the circuit is the IP. Stage 1 takes the transimpedance source (tiasrc),
-* stage 3 drives the modulator load (benches/lib/modload.spice: 0.5 pF a side behind a bootstrapped
-* switch that tracks while ck is low, reset to vdd/2 while ck is high).
-*
-* Step 1, transient (R6). The chain runs from rest under the bench clock (clocks.spice) with a DC input
-* staircase: 0 (101 us, start-up), then the differential inputs that put one op-amp's output at
-* +-37.5 and +-75 mV a side in its amplify phase (nominal gains 5, 25, 100: op-amp 3 +-0.75, +-1.5 mV;
-* op-amp 2 +-3, +-6 mV; op-amp 1 +-15, +-30 mV), each changed at the start of a p1 phase and held
-* until that op-amp's first amplify phase on it has ended. Levels are read 20 ns before the ck edge that
-* ends the phase (before its early phase falls). A sampling (auto-zero) configuration shorts the
-* op-amp's inputs to its outputs, so its output sits at its own offset whatever the input: it is
-* measured at level 0 only.
-*
-* Step 2, operating point (R6). At each of the 14 states (table below) the clock and the input are
-* frozen at their DC levels (ck high: phase p1, stage 2 amplifies, stages 1 and 3 sample; ck low: phase
-* p2, stages 1 and 3 amplify, stage 2 samples). What floats in .op, or settles only over many periods,
-* is held at the transient's level with dchold (benches/lib/loopprobe.spice: a source behind 1e18 H, a
-* DC path that is open from 10 Hz up):
-*   - each amplifying stage: the voltage across each Cf (fp - gp, fn - gn), i.e. its charge, which
-*     closes the op-amp's DC loop so that its outputs are not left to its open-loop gain, and the
-*     shorted Cs bottom plates (bp to ground);
-*   - every switch that is on: the voltage across its boot capacitor (top - bot) and its bottom plate;
-*   - each cmc, in both phases: it settles over many periods to where the cmfb's charge balances over a
-*     whole period, while one frozen phase would drive it to that phase's own balance instead.
-* The operating point is then compared with the transient at every held node and at the stage and
-* op-amp outputs, the other bottom plate, vcm, the held load and vbp; op_dev_mv is the largest
-* difference over all states. In the four states with op-amp 1 at +-37.5 or +-75 mV, stage 3 is
-* overdriven and cut off from op-amps 1 and 2 (its input switches are open), and is left out of the
-* comparison (st_c). At the two level-0 states the transient must also be periodic: every held and
-* compared node within 5 mV of its value one period before (tran_drift_mv). If op_dev_mv or
-* tran_drift_mv exceeds 5 mV the bench prints pm_dm_deg, pm_cm_deg and a0_min_db as -999 (an
-* impossible figure: every row fails) and echoes op_dev_fail or tran_drift_fail. (A loop that
-* oscillates in the transient leaves no operating point to match, and fails here.) The nominal input
-* offsets leave the aimed level a few % short: the charge held on the two Cf of the measured stage is
-* then shifted by the difference (lvl_fix_mv), the op redone, and the level reached printed (lvl_mv).
-*
-* Step 3, loops. Tian's double injection (Middlebrook's formula) at the break, which keeps the DC path:
-* run 1 drives the series sources (vt), run 2 the shunt sources (it, into the loop side y);
-*   Tv = -v(x)/v(y), Ti = i_x/i_y, T = (Tv*Ti - 1)/(Tv + Ti + 2)
-* with x the driving side (op-amp output, or cmfb output), y the loop side, i_x the current through vt
-* into x and i_y the rest of the injected current. Three loops an op-amp and state:
-*   dm  at the op-amp outputs, differential injection (+1/2, -1/2 a side), the common mode closed;
-*   cmo at the op-amp outputs, common injection (+1/2, +1/2), the differential mode closed: the whole
-*       common-mode loop, through the cmfb and through the stage's own path (the auto-zero short, or
-*       Cf to the inputs, and the inverters' common-mode gain);
-*   cmc at cmc (cmfb output to the N tail gate), every other loop closed: the cmfb loop.
-* Sweep 10 Hz to 10 GHz, 20 points a decade (10 Hz: far below every loop pole, above the ~0.1 Hz corner
-* of ngspice's junction gmin with the summing nodes). DC sign (R1): T at 10 Hz must have a positive
-* real part (negative feedback), or the loop prints a margin of 0; this holds for dm and cmc at every
-* level and for cmo at level 0. With the outputs 75 mV apart the output-break common mode is no longer
-* a clean mode: at 10 Hz its residual (~1/T, 1e-4) is below the differential-to-common conversion, and
-* T_cmo(10 Hz) can read negative while the circuit holds (its transient settles; the broken loop then
-* has a slow right-half-plane pole that the one counter-clockwise turn around -1 balances); there the
-* cmfb's DC sign comes from the cmc break, and the cmo margin is read at |T| = 1 as everywhere.
-* Phase margin = 180 + phase(T) at each |T| = 1 crossing (phase unwrapped from 10 Hz), the least of
-* them; a loop that never reaches 1 prints 180, one still above 1 at 10 GHz prints -999. pm_dm_deg is
-* the least dm margin, pm_cm_deg the least cmo or cmc margin, over every op-amp, configuration, level.
-* Open-loop DC gain (R2, R7): A = -(v(akp) - v(akn)) / (v(gp) - v(gn)) at 10 Hz in the dm run of the
-* amplify configuration (the op-amp's own gain at its operating point, whatever the loop around it),
-* at -75, -37.5, 0, +37.5, +75 mV a side for each op-amp; a0_min_db is the least over all of them. A
-* negative A (the cross-coupled load over-compensating: the op-amp alone latches) prints -999.
-* Per loop the bench also prints t0_<loop>_db (|T| at 10 Hz) and fc_<loop>_mhz (the highest crossing).
-* Figures are from the schematic (stage 1 not yet extracted).
+* stability: phase margins of every op-amp's differential and common-mode loops, and its DC gain (rows pm_dm, pm_cm)
 .include benches/lib/source.spice
 .include benches/lib/clocks.spice
 .include benches/lib/loopprobe.spice
@@ -561,6 +490,7 @@ foreach s 1 2 3 4 5 6 7 8 9 10 11 12 13 14
           end
           let ti = ix/(1 - ix)
           let tvv = {$pv}.tv
+          * Tian's double injection, which keeps the DC path through the break
           let tl = (tvv*ti - 1)/(tvv + ti + 2)
           * -- margin: 180 + unwrapped phase at each |T| = 1 crossing, the least; the DC sign first
           let n = length(tl)
@@ -634,7 +564,7 @@ let opdevmv = opdev*1000
 let driftmv = drift*1000
 echo "op_dev_mv = $&opdevmv"
 echo "tran_drift_mv = $&driftmv"
-* R6: an operating point more than 5 mV from the transient, or a transient not yet periodic, voids every
+* an operating point more than 5 mV from the transient, or a transient not yet periodic, voids every
 * figure (printed as -999)
 if opdev > 5e-3
   echo "op_dev_fail: the operating point is more than 5 mV from the transient"

@@ -1,10 +1,4 @@
-* staircase: the whole IP's gain and static nonlinearity from a five-level input staircase
-* (rows gain at vicm 0.2 and 0.6, and the stretch rows inl and gain_1v0).
-* Input levels 0, +0.75, +1.5, -0.75, -1.5 mV differential (output to +-150 mV), 6 samples each, on a
-* common mode vicm, through the 20 kohm + 1 pF source; ck, ckb through 1 kohm; modulator load.
-* measure/staircase.py (post) reads the held samples at ck rise + 50 ns, pairs each with the input at
-* its sampling instant (1.5 periods earlier), keeps the reads whose input was steady, and prints
-* gain_vv (least-squares slope) and inl_pct (largest level residual, % of 300 mV).
+* staircase: the whole IP's gain and static nonlinearity from a five-level input staircase (rows gain, inl, gain_1v0)
 .include spice/colamp.spice
 .include benches/lib/source.spice
 .include benches/lib/clocks.spice

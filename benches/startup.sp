@@ -1,18 +1,4 @@
-* startup: start-up of the whole IP from a supply ramp (row startup; second review, case 2).
-* Five starts, each with a known input (+1 mV differential on vicm):
-*   0 at rest: every node at 0 V, supply ramped over 10 us;
-*   1 each stage's outputs held at opposite rails (outp at vdd, outn at 0) while the supply ramps (1 us);
-*   2 each stage's cmc held at vdd, 3 held at 0, while the supply ramps;
-*   4 the bias held at zero current (vbp at vdd) while the supply ramps.
-* The holds are bench switches, released 0.2 us after the ramp. Also printed (finding R5): vpair_max_v,
-* the highest boosted node (gate or boot-capacitor top) of any of the 27 switch instances over all five
-* starts; every other node of a switch lies between 0 and vdd, and its devices' bulks are at vss or at
-* the boot top, so this bounds every device's terminal pair from above. A stage has started when, at the end
-* of every later phase, its output common mode is within 60 mV of vdd/2 and, at the end of every later
-* amplify phase, its differential output is within 10 % of the input times its nominal gain
-* (5, 25, 100 mV): a stage latched at opposite rails has the right common mode but the wrong
-* difference, and so has not started. t_us = time from the ramp's start until every stage has started,
-* worst of the five; a start that never settles within the 60 us run prints 1000.
+* startup: start-up of the whole IP from a supply ramp, five starts (row startup)
 .include spice/colamp.spice
 .include benches/lib/source.spice
 .include benches/lib/clocks.spice
@@ -27,7 +13,7 @@ xsrc sp sn inp inn 0 tiasrc
 xck ck ckb 0 clksrc
 xdut inp inn outp outn ck ckb vdd 0 colamp
 xload outp outn heldp heldn ck vdd 0 modload
-* bench holds (ideal switches, bench only)
+* bench holds: outputs at opposite rails, cmc high, cmc low, bias off; released 0.2 us after the ramp
 .model hold sw vt=0.5 vh=0 ron=100 roff=1e15
 vhoc ctl_oc 0 pwl(0 {hold_oc} {trel} {hold_oc} {trel+1n} 0)
 vhch ctl_ch 0 pwl(0 {hold_cmc_hi} {trel} {hold_cmc_hi} {trel+1n} 0)
@@ -95,6 +81,7 @@ while run < 5
   let m2 = (v(xdut.o2p) + v(xdut.o2n))/2 - v(vdd)/2
   let m3 = (v(outp) + v(outn))/2 - v(vdd)/2
 * largest boosted node of any switch in this start
+* Every other switch node lies between 0 and vdd, so this bounds each terminal pair.
   let vb = 0
   foreach sw xs1.xshp xs1.xshn xs1.xazp xs1.xazn xs1.xfrp xs1.xfrn xs1.xfop xs1.xfon xs1.xbs xs2.xshp xs2.xshn xs2.xazp xs2.xazn xs2.xfrp xs2.xfrn xs2.xfop xs2.xfon xs2.xbs xs3.xshp xs3.xshn xs3.xazp xs3.xazn xs3.xfrp xs3.xfrn xs3.xfop xs3.xfon xs3.xbs
     foreach nd gate top
@@ -105,6 +92,9 @@ while run < 5
   if vb > $vbmax
     set vbmax = $&vb
   end
+* A stage has started when its common mode is within 60 mV of vdd/2 at every later phase end and its
+* difference within 10 % of the input times its gain at every later amplify end: a stage latched at
+* opposite rails has the right common mode but the wrong difference.
 * phase ends: ck edges at k us; stages 1 and 3 amplify while ck is low (ends at odd k), stage 2 while ck is high (even k)
   let tlast = 0
   let k = 1

@@ -1,20 +1,4 @@
-"""Post of the function bench: the whole IP's gain at the test frequency, from its held samples.
-
-What is measured
-  gain_vv: the amplitude of the held output's sine at f (1 kHz) over that of the input's sine,
-  signed by the cosine of their phase difference (an inverted output gives a negative gain).
-  n_samples: the number of held samples fitted.
-
-How
-  Each held sample out(t_r) is read at ck rise + 50 ns and paired with the input vin = sp - sn at
-  its sampling instant t_s = t_r - 1.5 T (measure/held.py). Both series are fitted against t_s, by
-  least squares, with x(t) = a + b sin(2 pi f t) + c cos(2 pi f t): amplitude sqrt(b^2 + c^2),
-  phase atan2(c, b). The offset a takes up any DC, so only the component at f counts. The first
-  --skip reads (default 4) are start-up and left out. The fit needs 8 samples at least, over half
-  a period of f at least (shorter, the offset and the sine can't be told apart).
-
-Usage: python3 measure/function.py [FILE] [--freq HZ] [--skip N]   (FILE: function.dat in $SIGNOFF_DIR)
-"""
+"""Post of the function bench: the whole IP's gain at 1 kHz from sine fits of its held samples."""
 import argparse
 import os
 import sys
@@ -26,6 +10,7 @@ if __package__ in (None, ""):  # run as a script: python3 measure/function.py
 from measure import held  # noqa: E402
 
 MIN_SAMPLES = 8
+# Over less than half a period the offset and the sine can't be told apart.
 MIN_SPAN_PERIODS = 0.5
 
 

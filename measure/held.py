@@ -1,27 +1,4 @@
-"""Held samples of the modulator load, read from a bench's ngspice wrdata file.
-
-What is measured
-  The IP's differential output is held on the bench's modulator load (heldp, heldn). The load
-  tracks while ck is low, opens at ck's rising edge and is reset to vdd/2 from the rise + 100 ns.
-  One sample is read a period, at the rise + 50 ns:  out = v(heldp) - v(heldn).
-  The IP's latency is 1.5 periods: the sample read at the rise t_r is the input
-  vin = v(sp) - v(sn) (the ideal source's differential voltage) at t_r - 1.5 T, the end of the
-  input stage's sampling phase [t_r - 2 T, t_r - 1.5 T].
-
-How
-  - The file is what ngspice writes with `set wr_singlescale`, `set wr_vecnames` and
-    `wrdata FILE v(ck) v(heldp) v(heldn) v(sp) v(sn)`: a header line of names, the first `time`,
-    then one row of numbers a time point (variable step). Columns are found by name, without
-    regard to case; `v(ck)` and `ck` name the same node.
-  - ck's rising edges are its upward crossings of vdd/2, vdd taken as the maximum of v(ck); each
-    crossing instant is interpolated linearly between the two time points around it.
-  - T is the mean spacing of the rising edges.
-  - A value at an instant is the linear interpolation between the time points around it.
-  - A relative file name is looked up in the run folder $SIGNOFF_DIR when that is set (signoff
-    runs ngspice in the run folder and a post in the project's root).
-Whatever can't be read raises MeasureError; a post turns it into a message and exit status 1,
-never into a figure.
-"""
+"""Held samples of the modulator load, read from a bench's ngspice wrdata file."""
 import os
 import sys
 import warnings

@@ -1,23 +1,4 @@
-"""Post of the staircase bench: the whole IP's gain and static nonlinearity from an input staircase.
-
-What is measured
-  gain_vv: the least-squares slope of held output against input, over the steady reads.
-  inl_pct: the largest |level mean - line| over the input levels, in % of the 300 mV output full
-           scale; the line is the least-squares line of gain_vv, a level's mean is the mean input
-           and mean output of its reads.
-  n_levels: the number of distinct input levels among the steady reads (3 at least, else an error).
-  n_samples: the number of steady reads.
-
-How
-  The input is a staircase of levels (0, +-0.75, +-1.5 mV differential, 6 samples each, in any
-  order). Each held sample out(t_r), read at ck rise + 50 ns, is paired with the input vin = sp - sn
-  at t_r - 1.5 T (measure/held.py). A read is steady when vin moves by no more than --tol (1 uV)
-  over the whole sampling phase [t_r - 2 T, t_r - 1.5 T]: a read whose sampling saw a step belongs
-  to no level and is left out. Steady reads are grouped into levels: sorted by input, a new level
-  starts where the input steps by more than --tol. The first --skip reads (default 4) are start-up.
-
-Usage: python3 measure/staircase.py [FILE] [--fs V] [--tol V] [--skip N]   (FILE: staircase.dat in $SIGNOFF_DIR)
-"""
+"""Post of the staircase bench: the whole IP's gain and INL from a five-level input staircase."""
 import argparse
 import os
 import sys

@@ -1,12 +1,10 @@
-* colamp: sampled column amplifier, 5 x 5 x 4 = 100 V/V, 500 kS/s, SKY130, 1.1 to 1.3 V.
-* ck high (p1): stage1 samples the input, stage2 amplifies, stage3 samples stage2.
-* ck low (p2): stage1 amplifies, stage2 samples stage1, stage3 amplifies: the output is valid at the
-* end of p2, when the modulator opens at ck's rising edge. Latency 1.5 periods (3 us).
-* ports: inp inn outp outn ck ckb vdd vss
+* colamp: sampled column amplifier, 5 x 5 x 4 = 100 V/V, 500 kS/s
 .include stage1.spice
 .include stage2.spice
 .include stage3.spice
 .subckt colamp inp inn outp outn ck ckb vdd vss
+
+* phases: stage 1 samples on p1 (ck high), stage 3 drives the output on p2
 xclk ck ckb p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clkgen
 xbias vbp vdd vss bias
 xs1 inp inn o1p o1n p1 p1b p1e p1eb p2 p2b vbp vdd vss stage1

@@ -1,12 +1,11 @@
-* stage3: third gain stage, gain 4 (Cs = 4 units, Cf = 1 unit of 102 fF: cap_mim_m3_1 7 x 7 um).
-* The same auto-zeroed, offset-storing SC stage as stage1 (see stage1.spice for the phases). It drives
-* the modulator's 0.5 pF sampling capacitors (bench load) and its output is valid at the end of its
-* amplify phase, when the modulator opens (ck rise). In colamp: s = p1, se = p1e, a = p2.
-* ports: inp inn outp outn s sb se seb a ab vbp vdd vss
+* stage3: third gain stage, gain 4, driving the modulator; 102 fF unit
 .subckt stage3 inp inn outp outn s sb se seb a ab vbp vdd vss
+
+* input sampling
 xshp inp bp s sb vdd vss bootsw
 xshn inn bn s sb vdd vss bootsw
-* Cs: 4 units a side
+
+* Cs 4 units a side, one instance a unit
 xcsp1 gp bp sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 xcsp2 gp bp sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 xcsp3 gp bp sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
@@ -15,23 +14,34 @@ xcsn1 gn bn sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 xcsn2 gn bn sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 xcsn3 gn bn sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 xcsn4 gn bn sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-* Cs trim (4.3 x 4.3 um, 40 fF = 0.39 unit): restores the nominal gain that the op-amp's finite gain (~43 dB) and
-* input capacitance take away (3.66 without it: function-level run at typ, schematic). First-cut trim.
+
+* Cs trim, 40 fF (0.39 unit): restores the gain of the single-stage op-amp's
+* ~41 dB at typ (3.66 without it, scratch colamp run, typ, schematic); right at typ only
 xctp gp bp sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
 xctn gn bn sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
-* Cf: 1 unit a side
+
+* Cf 1 unit a side
 xcfp gp fp sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 xcfn gn fn sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+
+* op-amp and common-mode feedback
 xamp gn gp outp outn vbp cmc vdd vss invamp
 xcm outp outn cmc vdd vss cmfb
+
+* auto-zero, opened early (se)
 xazp outp gp se seb vdd vss bootsw
 xazn outn gn se seb vdd vss bootsw
+
+* Cf output plates on vcm while sampling
 xfrp vcm fp s sb vdd vss bootsw
 xfrn vcm fn s sb vdd vss bootsw
 xref vcm vdd vss vcmref
 xfop outp fp a ab vdd vss bootsw
 xfon outn fn a ab vdd vss bootsw
+
+* bottom-plate short while amplifying
 xbs bp bn a ab vdd vss bootsw
+
 * estimated wire loads: summing nodes 8 fF, outputs 20 fF (route to the IP's pins), Cs bottom plates
 * 4 x 1 fF + 6 fF, Cf plates 1 + 4 fF
 cw_gp gp vss 8f

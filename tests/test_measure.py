@@ -104,12 +104,12 @@ def test_read_held_known_level_and_latency(tmp_path):
     assert reads.read_time == pytest.approx(rises + 50e-9, abs=1e-12)
     assert reads.input_time == pytest.approx(rises - 3e-6, abs=1e-12)
     assert reads.input == pytest.approx(ramp(rises - 3e-6), rel=1e-6)
-    assert reads.output == pytest.approx(G * reads.input, rel=5e-4)     # R9: within 0.05 %
+    assert reads.output == pytest.approx(G * reads.input, rel=5e-4)     # within 0.05 %
 
 
 @pytest.mark.parametrize("delay", [0.0, 150e-9])
 def test_read_at_the_wrong_time_is_wrong(tmp_path, delay):
-    """R10: without its 50 ns delay (or after the reset) the reader must not see the held level."""
+    """Without its 50 ns delay (or after the reset) the reader must not see the held level."""
     reads = held.read_held(held.read_wrdata(ramp_bench(tmp_path / "r.dat")), delay=delay)
     assert not np.allclose(reads.output, G * reads.input, rtol=0.1)
 

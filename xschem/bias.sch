@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: all-MOS current reference for the op-amps' P tails (finding R3). Beta multiplier: MBN2 is
+T {bias: all-MOS current reference for the op-amps' P tails. Beta multiplier: MBN2 is
 K = 8 times MBN1, and the resistor in MBN2's source is an LVT nfet in triode (MR, gate at vdd). In weak
 inversion I ~ n UT ln(K) / R: PTAT over a MOS resistance, so the tails' gm = I/(n UT) moves with R only.
 vbp is the gate of the diode-connected MBP2 (W=2 L=2); each op-amp's tail (W=20 L=2) mirrors it x10.

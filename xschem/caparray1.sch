@@ -11,7 +11,7 @@ sits on the driven nodes (sp, sn, fp, fn). Laid out common-centroid in 3 x 4 wit
 units (DM*), both plates on vss. 5:1 sets the stage-1 gain of 5; MIM matching 0.28 % per 100 um2 unit.
 CTP, CTN (6.3 x 6.3 um, 83 fF = 0.40 unit) add to Cs: they restore the gain of 5 that the op-amp's finite
 gain (~43 dB) and input capacitance (~0.7 pF) take away: 5 / (1 + (Cs + Cf + Cp)/(Cf A)) is 4.64 without
-them (function bench, typ, schematic). A first-cut trim: see docs/design-notes.md.} -400 -700 0 0 0.25 0.25 {}
+them (function bench, typ, schematic). The trim is right at typ alone.} -400 -700 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -560 -500 0 0 {name=p1 lab=xp}
 C {devices/iopin.sym} -560 -460 0 0 {name=p2 lab=xn}
 C {devices/iopin.sym} -560 -420 0 0 {name=p3 lab=sp}

@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {cmfb: inverter-based common-mode feedback, non-inverting overall (finding R1).
+T {cmfb: inverter-based common-mode feedback, non-inverting overall.
 Sense inverters on outp and outn with joined outputs (sns) into a diode-connected inverter: sns falls
 ~2 mV per mV of output common mode. The driver inverter turns that into cmc, which rises and raises the
 op-amp's N-tail current, which lowers the output common mode: negative feedback. All five inverters have
 the same N/P ratio, so the loop settles where the sense inverters trip, near vdd/2.
 N: W=0.42 L=4 (WL >= 1 um2 for matching); P: W=0.6 L=2 (trip near vdd/2 at slow, where mm_cm is judged).
 The driver's output resistance and MCC (pfet gate, ~4 pF in inversion) with the N tail's gate set the
-loop's dominant pole well below the 500 kHz clock; MRZ in series with MCC adds the zero that keeps it stable: the cmfb averages the common mode over both phases
-(a fast cmfb fought the stage's own capacitive CM feedback each phase; docs/design-notes.md).} -400 -600 0 0 0.25 0.25 {}
+loop's dominant pole well below the 500 kHz clock; MRZ in series with MCC adds the zero that keeps it stable: the cmfb averages the common mode over both phases,
+since a fast cmfb fought the stage's own capacitive common-mode feedback each phase.} -400 -600 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -560 -400 0 0 {name=p1 lab=outp}
 C {devices/ipin.sym} -560 -360 0 0 {name=p2 lab=outn}
 C {devices/opin.sym} -560 -320 0 0 {name=p3 lab=cmc}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {invamp: fully differential inverter op-amp with a cross-coupled inverter load (Nauta 1992).
 P tail from vbp sets the current (bias block); N tail from cmc sets the output common mode (cmfb).
-First cut: single stage, about 43 dB at typ (see docs/design-notes.md); all devices LVT, L >= 0.35 um.} -400 -560 0 0 0.3 0.3 {}
+Single stage, about 41 dB at typ; all devices LVT, L >= 0.35 um.} -400 -560 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -560 -400 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -560 -360 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -560 -320 0 0 {name=p3 lab=outp}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 320 -200 0 0 {name=l23 lab=outp}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l24 lab=vdd}
 T {Cross-coupled inverter load (Nauta): diode-connected inverters (MDN, MDP) and cross-coupled inverters
 (MCN, MCP), equal sizes, on the starved rails tp, tn. Weak and long (W/L 2.5/8 n, 5/8 p: >= 20 um2 a device,
-finding R7): their DM conductances cancel to within mismatch, so the load adds little DM conductance and
+so their swing-dependent conductance stays small): their DM conductances cancel to within mismatch, so the load adds little DM conductance and
 never latches (negative conductance < positive at every output level); their CM conductance is positive.} -400 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MDN1 W=2.5 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 620 90 0 0 {name=l53 lab=tp}
 C {devices/lab_pin.sym} 580 120 0 0 {name=l54 lab=outn}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l55 lab=outp}
 C {devices/lab_pin.sym} 620 120 0 1 {name=l56 lab=vdd}
-T {Neutralisation (finding R4): each input also drives the non-inverting output through a dummy of half the
+T {Neutralisation: each input also drives the non-inverting output through a dummy of half the
 input device's width with drain and source joined (off: Vgs ~ 0). Its two overlaps equal the input device's
 gate-drain overlap, so the DM charge through Cgd cancels and Cf is not enlarged by it; L=0.35 keeps its gate area small.} -400 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MXN1 W=8 L=0.35 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vcmref: mid-supply reference for the Cf plates while a stage samples (second review, case 1).
+T {vcmref: mid-supply reference for the Cf plates while a stage samples.
 A diode-connected inverter: it sits at its own trip point, and with the N/P sizes of the cmfb inverters
 that is the level the cmfb holds the outputs at (near vdd/2). Each Cf output plate is tied to vcm while
 sampling, so Cf stores the op-amp's offset against one defined node and no charge is carried from cycle

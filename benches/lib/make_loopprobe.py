@@ -1,15 +1,4 @@
-"""Write the stability bench's probe copies of the three stages (build/benchlib/loopprobe_stages.spice).
-
-The stability bench breaks each op-amp's loops at its outputs and at its tail gate, which lie inside
-spice/stage1.spice, stage2.spice and stage3.spice. This script copies each stage line for line and
-changes two lines: the op-amp's outputs and tail gate go to new ports (aop, aon, cmca) and the
-cmfb's output to another (cmcc), where the bench puts its 0 V and 0 A injection sources; with them at
-zero each copy is the stage itself. The subcircuit is renamed stageNlp and takes those four ports
-after the stage's own. Because the copies are made from the stage files at every build, a change to a
-stage reaches the stability bench. A stage whose op-amp or cmfb line is not found stops the script.
-
-    python3 benches/lib/make_loopprobe.py [OUT]   (default build/benchlib/loopprobe_stages.spice)
-"""
+"""Probe copies of the three stages for the stability bench (make benchlib)."""
 import re
 import sys
 from pathlib import Path

@@ -1,19 +1,4 @@
-* Bench-only: the modulator's sampling input as the IP's output sees it (specification,
-* Interpretation: "Load"; design review R9, R10).
-* Each output (outp, outn) drives 0.5 pF (one cap_mim_m3_1 unit) through loadsw, a bench copy of
-* the IP's bootstrapped switch (its switch device narrowed, see loadsw). The switch tracks while
-* ck is low and opens at ck's rising edge; the held value (heldp, heldn) is read by the bench at
-* ck rise + 50 ns. From ck rise + ~100 ns
-* (a delay of kit inverters) until ck falls, each held capacitor is reset to vdd/2 through a kit
-* transmission gate; the track switch closes only after the reset gate has opened.
-* Clocking, all kit gates on this subcircuit's own vdd:
-*   ckd = ck with its rising edge delayed ~100 ns (a starved inverter charging a MIM capacitor)
-*   rst = ck and ckd      (reset: ck rise + delay .. ck fall)
-*   en  = not (ck or rstl), rstl = rst two inverters later (track: opens one NOR delay after
-*         ck's mid-rise; closes three gate delays after rst has fallen, so never while the reset
-*         gate conducts)
-*   enb = not en
-* ports: outp outn (IP outputs, tracked side) heldp heldn (held capacitors) ck vdd vss
+* modload: the modulator's 0.5 pF sampling input on each output, tracking while ck is low (bench only)
 .subckt modload outp outn heldp heldn ck vdd vss
 
 * --- the two track switches and the held capacitors ---
@@ -38,7 +23,8 @@ xrpn heldn rstb half vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=
 * 0.42/6) charging a 200 fF MIM unit, so dly rises ~150 ns after ck (~85 ns at fast, past the
 * read at + 50 ns; ~300 ns at slow, leaving ~700 ns to reset); its pull-down is a plain nfet, so
 * dly falls within ns of ck's fall.
-* Two plain inverters square dly up into ckd.
+* Two plain inverters square dly up into ckd, and rst = ck and ckd resets from ck rise + ~100 ns
+* until ck falls.
 xd0 ck ckn vdd vss modload_inv
 xdp dly ckn vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 xdn dly ckn vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
@@ -53,6 +39,8 @@ xg2 rstb rst vdd vss modload_inv
 * after the reset gate's control has fallen
 xg5 rst rstlb vdd vss modload_inv
 xg6 rstlb rstl vdd vss modload_inv
+* en = not (ck or rstl) opens the track switch one NOR delay after ck's rise and closes it only
+* after the reset gate has opened
 xg3 ck rstl en vdd vss modload_nor2
 xg4 en enb vdd vss modload_inv
 .ends modload
@@ -79,10 +67,14 @@ xnb out b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.14
 .ends modload_nor2
 
 * loadsw: a bench copy of the IP's bootstrapped switch, xschem/bootsw.sch, device for device
-* (the reasons for each size are there; keep the two in step), but for the switch device itself:
-* W=0.42 here against 2 in bootsw. Its 0.5 pF is half of stage 1's 1 pF, and the narrow device
+* (the reasons for each size are there; keep the two in step), but for two changes. The switch
+* device is W=0.42 against 2 in bootsw. Its 0.5 pF is half of stage 1's 1 pF, and the narrow device
 * (R_on ~14 kohm at slow: R x 0.5 pF ~ 7 ns, limit 15 ns) takes a fifth of the channel charge that
 * the opening pushes onto the held capacitor (with W=2 the held difference reads 0.08 to 0.3 % high).
+* The gate limit MNC is left out. At fast it bleeds the boost on the vdd/2 + 150 mV side only, so the
+* two sides open with different gate drive and the held difference read 0.077 % off. Without it the
+* gate reaches a + ~0.88 vdd (1.94 V at fast on the reader bench, more with an output near vdd), past
+* what the IP's own switches may see: acceptable in a bench part, never in the IP.
 * Junction areas as the kit symbol computes them (ad = as = W x 0.29 um for one finger; folded
 * devices as for nf fingers).
 .subckt loadsw a b en enb vdd vss
@@ -95,6 +87,5 @@ xmp3 xg en vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.
 xmn3 xg en bot vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 xmn4 gate vdd gdis vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 xmn5 gdis enb vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-xmnc top top vdd vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=36 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32 nrd=0.00806 nrs=0.00806 sa=0 sb=0 sd=0 mult=1 m=1
 xcb top bot sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 .ends loadsw

@@ -1,12 +1,4 @@
-"""Write the datasheet's plots from the held samples of a function and a staircase bench run.
-
-    python3 docs/plots.py FUNCTION_DIR STAIRCASE_DIR     (make plots: from build/signoff/plots_*)
-
-FUNCTION_DIR holds function.dat, STAIRCASE_DIR staircase.dat, as those benches write them (signoff
-sim signoff/colamp.toml function|staircase --corner typ --out ...). It reads them with measure/held.py,
-fits them as measure/function.py and measure/staircase.py do, and writes docs/function_typ.png and
-docs/staircase_typ.png. The plots are generated files: the datasheet names this script and the run.
-"""
+"""The datasheet's plots from a function and a staircase run (make plots)."""
 import os
 import sys
 
@@ -18,7 +10,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import function, held, staircase  # noqa: E402
 
-DOCS = os.path.dirname(os.path.abspath(__file__))
+DOC_DIR = os.path.dirname(os.path.abspath(__file__))
 
 
 def plot_function(folder):
@@ -33,7 +25,7 @@ def plot_function(folder):
     ax.legend(fontsize=8, loc="lower left")
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(os.path.join(DOCS, "function_typ.png"))
+    fig.savefig(os.path.join(DOC_DIR, "function_typ.png"))
 
 
 def plot_staircase(folder):
@@ -59,11 +51,11 @@ def plot_staircase(folder):
     ax2.grid(alpha=0.3)
     fig.suptitle("staircase bench, typ, vicm 0.4 V, schematic", fontsize=10)
     fig.tight_layout()
-    fig.savefig(os.path.join(DOCS, "staircase_typ.png"))
+    fig.savefig(os.path.join(DOC_DIR, "staircase_typ.png"))
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit("usage: python3 doc/plots.py FUNCTION_DIR STAIRCASE_DIR")
     plot_function(sys.argv[1])
     plot_staircase(sys.argv[2])

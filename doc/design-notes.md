@@ -6,15 +6,15 @@ committed; the committed benches are named where they show the result.
 
 ## invamp
 
-1. **Single-stage gain below the budget (open).** The architecture budgets >= 60 dB at typ and
-   >= 54 dB at slow (R2). The first cut reaches 41.9 dB at typ at zero output and 40.9 dB at the
+1. **Single-stage gain below the budget (open).** The gain budget is >= 60 dB at typ and
+   >= 57 dB at slow. The single-stage op-amp reaches 41.9 dB at typ at zero output and 40.9 dB at the
    least over +-75 mV a side (stability bench, typ, schematic); 38.1 dB at slow, 39.4 dB at fast. Cause: the intrinsic gain of the LVT devices at these
    currents is 100 to 190 (nfet L=4 ~190, pfet L=2 ~105), and the cross-coupled load cannot add gain
    that survives the swing: in weak inversion the load inverters' conductance grows as
    cosh(v/n UT) at +-75 mV a side, so a load strong enough to boost the gain latches at the ends of
    the swing. The input capacitance (~0.6 pF) makes 1/beta ~9.5 in stage 1 and ~13 in stages 2, 3, so
-   the static gain error is 6 to 9 % a stage. First-cut fix: Cs trims (below). Next: the
-   architecture's fallback, a second inverter gain stage in op-amp 1.
+   the static gain error is 6 to 9 % a stage. Stand-in: Cs trims (entry 9). The two-stage op-amp that
+   should replace it is not working yet (entries 21 to 25).
 2. **Input pfet W=40 left the P tail in triode at typ** (tp 0.1 V below vdd, tail 3.7 uA; stage-1
    settling time constant 167 ns, scratch stage-1 run, typ). Fix: input pfet W=60, tail W=40:
    tail 6.9 uA, time constant ~100 ns.
@@ -31,7 +31,7 @@ committed; the committed benches are named where they show the result.
    each tail 1.7 uA (stage-1 settling time constant 300 ns at typ). Fix: MR L=10: 0.66 uA at typ,
    0.49 uA slow 0 C, 0.81 uA fast (scratch bias run).
 
-## Stage (second review, case 1) and vcmref
+## Stage and vcmref
 
 5. **Joined, floating Cf plates drift.** The first form of the offset fix joined the two Cf output
    plates to each other, floating, while sampling. That node has no DC path: it integrates the
@@ -68,10 +68,10 @@ committed; the committed benches are named where they show the result.
    error moves the output by ~0.7 %. Open: the cure is more op-amp gain (entry 1), which shrinks this
    sensitivity tenfold.
 
-## Gain trims (first cut)
+## Gain trims
 
 9. **Chain gain 77 V/V at typ without trims** (stage gains 4.64, 4.53, 3.66; scratch colamp run,
-   typ, schematic, DC input). Cause: entry 1. Fix for this first cut: a trim capacitor in each
+   typ, schematic, DC input). Cause: entry 1. Stand-in: a trim capacitor in each
    stage's Cs (stage 1: 83 fF, stage 2: 55 fF, stage 3: 40 fF) that restores the nominal gain at the
    typical corner: 5.00, 5.0, 4.0, chain 99.9 V/V (same run). The function bench then reads 95.2 V/V
    at typ (settling, entry 8). The trims do not track the op-amp's gain over corners.
@@ -99,35 +99,93 @@ committed; the committed benches are named where they show the result.
 
 16. **An exact bootsw copy read the held difference 0.08 to 0.3 % high**: the charge injected at
     opening depends on the level. The copy's switch device is W=0.42 (R x 0.5 pF ~7 ns at slow,
-    within 15 ns). Open at fast: 0.077 % against 0.05 % (reader bench), because the gate limit bleeds
-    the boost on the 0.8 V side. Listed in signoff/pending.
+    within 15 ns).
+17. **The narrowed copy still read 0.077 % at fast against 0.05 %** (reader bench), because its gate
+    limit bled the boost on the vdd/2 + 150 mV side only. Fix: the bench copy has no gate limit:
+    0.0095, 0.0050, 0.0107 % at typ, slow, fast and at most 0.015 % over the crossings (reader
+    bench, schematic). Its gate then reaches 1.94 V at fast, which is accepted in a bench part only.
+    Moving the comments of modload.spice for this broke the reader fault's patch context once;
+    the comments were moved so that the patch applies again.
 
 ## clkgen
 
-17. **Lead (p1e before p1) spread too wide**: an inverter chain read by a NAND gave 4.2 ns (fast) to
+18. **Lead (p1e before p1) spread too wide**: an inverter chain read by a NAND gave 4.2 ns (fast) to
     8.1 ns (slow) against the 5 to 10 ns window; the gate reading the slow edge tripped where the P/N
     ratio put it, and the LVT pfet moves 2.4 times over corners against 1.4 for the nfet. A weak-PMOS
     inverter detector was worse (1.84 ratio). Fix: a long-L nfet discharge read by a detector whose
     pull-up is on only during the lead, so its trip follows the nfet threshold: ratio 1.43.
-18. **pfet leakage at fast**: L=0.35 pfets leak 190 nA/um at ff 70 C, 9 uW in all. Fix: every pfet
+19. **pfet leakage at fast**: L=0.35 pfets leak 190 nA/um at ff 70 C, 9 uW in all. Fix: every pfet
     at L=0.5: 2.45 uW at fast, loads included (clkgen bench).
-19. **Open, outside the three corners**: the lead reads 4.64 ns at ff 1.3 V 0 C and 10.33 ns at ss
-    1.1 V 70 C (clkgen bench, one run each); a MOS delay with no reference spreads ~2.2 times over the
-    whole range against a 2 times window. A lead starved from `bias` would need a port on clkgen.
+20. **The lead left its 5 to 10 ns window outside the three corners**: 4.64 ns at ff 1.3 V 0 C and
+    10.33 ns at ss 1.1 V 70 C (clkgen bench, one run each). Every plain MOS delay here spreads 2.2 to
+    2.5 times between those two conditions (device currents compared at all seven, scratch runs).
+    Three attempts: a lower detector trip (MN1Y W 2 to 0.5) moved the spread from 2.24 to 2.18; a
+    short discharge device (L=0.35, larger capacitor) left it at 2.23; kept, a weak-inversion beta
+    multiplier inside clkgen (three 0.42/20 nfets in triode, gates at vdd, ~0.09 uA at typ, with
+    start-up) starving MN1B and MN2B through copies, whose current rises with vdd - Vtn much as the
+    swing does: spread 1.47, lead 5.80 to 8.55 ns over the corners and crossings (clkgen bench,
+    schematic). It costs ~0.3 uW. The reference is local rather than taken from vbp, because vbp
+    follows the same law as the delay and clock edges on it would reach the op-amps' tails.
+    Widening the starved copy (W 8.4 to 16.8 at L=4) collapsed the lead to ~1 ns by charge
+    sharing at its drain, so the lead is steep in that width and must be checked when drawn.
+
+## Two-stage op-amp (not in the IP yet)
+
+The two-stage op-amp was drawn, sized and run at the three corners, and then taken out again: its
+common-mode loop has more than one stable state. The schematics are not kept in the repository;
+the sizes below are enough to rebuild it.
+
+21. **Sizing.** Stage A: input inverters at L=0.5 (nfet 7, pfet 14 um) so that even at slow the
+    tails, not the devices, limit the current; diode-connected load inverters at W/L 0.05 of the
+    input's and cross-coupled ones at 0.57 of those (alpha by size). Stage B: inverters 12/0.7 and
+    18/0.7 from a P tail at 16 times the bias pfet. Miller capacitor 13 x 13 um with a triode nfet
+    (3/0.5, gate at vdd) in series. On a unity-feedback bench with 0.8 pF a side (schematic): DC gain
+    59.8, 58.7, 51.7 dB at typ, slow, fast (stage A 27.4, 26.3, 25.6 dB; stage B 32.4, 32.4,
+    26.1 dB), op-amp current 9.2, 4.3, 12.8 uA, unity-gain frequency 15.5, 10.0, 19.2 MHz. With it
+    and whole capacitor units the whole IP read 96.2 V/V (function bench, typ, schematic, started
+    from its operating point) and 45.2 uW (power bench, typ).
+22. **Phase margin of the auto-zero loop (beta = 1) below 60 degrees at typ and fast**, same bench.
+    Three attempts: the nulling device at 3/0.5 on vdd: 42, 67, 38 deg at typ, slow, fast; the
+    nulling device gated from stage B's tail node, to follow stage B: 23 to 54 deg at typ and 13 to
+    27 at fast, because its resistance decoupled the Miller capacitor; the nulling device at 1.5/0.5:
+    54, 56, 45 deg. With a 15 x 15 um capacitor, 12 % more stage-B current and a 0.57 pF load
+    (smaller units in stages 1 and 2) the figures were 59, 83, 54 deg. Cause: stage A's gm moves
+    1.55 times from slow to typ and 1.9 times to fast, so the unity-gain frequency that settling
+    needs at slow is twice as high elsewhere, while stage B's pole, bounded by the power row, does
+    not follow; and a vdd-gated nulling device sits at threshold at slow.
+23. **The auto-zero short makes the common-mode loop positive.** With the outputs tied to the
+    inputs, a common-mode change passes two inversions and comes back with the same sign. With cmc
+    on stage A's N tail every op-amp latched from rest with both outputs at ~18 mV and cmc at the
+    rail (scratch colamp run, typ): the inputs are then low, the input nfets off, and the N tail
+    cannot reach stage A's outputs. Tried: cmc on the P tail and a fixed N tail from an internal
+    mirror of vbp, so that either tail can overpower the other. The function bench then met its row
+    at typ from the operating point (entry 21).
+24. **The cmfb's speed against its accuracy.** Without the MOS capacitor the stages' common mode
+    wandered between 0.33 and 0.65 V from phase to phase (cmfb DC gain ~8); with a DC gain of ~2 it
+    settled but 100 to 150 mV low; with the capacitor (32/16) and its series device it was periodic
+    and 40 to 56 mV low, the sense inverters' trip at P/N 2 and L=4 (0.561 V at typ). P/N 4 at L=2
+    moves the trip to -2, -32, +33 mV of vdd/2 at typ, slow, fast (scratch inverter runs).
+25. **Still more than one stable state (open).** From a supply ramp and from every held start no
+    start settled within 60 us (startup bench, typ, schematic) with four compensations of the cmfb
+    (capacitor 32/16, 16/16, 8/16, series device 0.42/0.35 or 0.42/1) and with cmc-gated pull-downs,
+    and pull-ups, added on stage A's outputs. In the whole sign-off run at slow the staircase at
+    vicm 0.2, the settling bench and 30 of 40 mismatch seeds found latched states (schematic). Until
+    the common-mode loop has a single stable state at every corner, the single-stage op-amp and
+    its trims stay in the IP; the whole-unit capacitors go with the two-stage op-amp.
 
 ## Benches
 
-20. **Holding floating nodes with 1e15 ohm resistors failed R6** in the noise bench (the .op 0.73 V off
+26. **Holding floating nodes with 1e15 ohm resistors failed the 5 mV operating-point check** in the noise bench (the .op 0.73 V off
     the transient at typ). Fix: noiseless 1e15 H inductors; and the outputs and cmc are held too,
     since with current-source tails and a slow cmc the common mode has no static level of its own
     (85 mV off at fast otherwise).
-21. **ngspice's transient cannot take a 1e18 H hold** (time step too small): the stability bench's
+27. **ngspice's transient cannot take a 1e18 H hold** (time step too small): the stability bench's
     hold is 1 H in the transient and altered to 1e18 H for .op and .ac.
-22. **A single frozen phase drives cmc to that phase's own balance**, hundreds of mV from its
+28. **A single frozen phase drives cmc to that phase's own balance**, hundreds of mV from its
     periodic level at slow: the stability bench holds cmc and the boot bottom plates at their
     transient levels.
-23. **The first settling bench stretched the phase by slowing the clock's time**, which also slowed
+29. **The first settling bench stretched the phase by slowing the clock's time**, which also slowed
     the edge that ends the phase tenfold (stage 2 read 103 %). Fix: the clock's time stands still in
     the middle of the phase; the edges keep their 5 ns.
-24. **`{vdd}` in a .control section is not a parameter**: the mismatch bench's figures failed. Fix:
+30. **`{vdd}` in a .control section is not a parameter**: the mismatch bench's figures failed. Fix:
     .csparam for every parameter that a control section reads.
