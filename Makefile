@@ -1,11 +1,4 @@
-# colamp: sampled column amplifier IP (SKY130). Build netlists, run benches, sign off, test.
-#   make netlists                      xschem leaf cells -> build/netlist/<cell>.spice
-#   make benchlib                      the stability bench's probe copies of the stages -> build/benchlib/
-#   make schematics                    generated schematics (bootsw, clkgen) again into build/gen/
-#   make sim BENCH=function CORNER=typ one bench at one corner (signoff sim)
-#   make signoff                       the whole sign-off run on every configuration in signoff/
-#   make test                          the tests of measure/ and of the bench tools (pytest)
-#   make plots                         the datasheet's plots, from a function and a staircase run at typ
+# colamp: netlists, benches, sign-off, tests and plots
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -17,25 +10,13 @@ OUT ?= build/signoff/sim
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-GENERATED := build/gen/bootsw.sch build/gen/clkgen.sch build/gen/clkgen.sym
-
-.PHONY: netlists schematics benchlib sim signoff test plots clean
+.PHONY: netlists benchlib sim signoff test plots clean
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/netlist -N $*.spice $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
-
-schematics: $(GENERATED)
-
-build/gen/bootsw.sch: xschem/gen/bootsw_sch.py
-	@mkdir -p build/gen
-	$(PYTHON) xschem/gen/bootsw_sch.py $@
-
-build/gen/clkgen.sch build/gen/clkgen.sym &: xschem/gen/clkgen_sch.py
-	@mkdir -p build/gen
-	$(PYTHON) xschem/gen/clkgen_sch.py build/gen
 
 benchlib: build/benchlib/loopprobe_stages.spice
 
@@ -45,7 +26,7 @@ build/benchlib/loopprobe_stages.spice: benches/lib/make_loopprobe.py spice/stage
 sim: netlists benchlib
 	signoff sim signoff/colamp.toml $(BENCH) --corner $(CORNER) --out $(OUT)
 
-signoff: netlists schematics benchlib
+signoff: netlists benchlib layout
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit $$?; done
 
@@ -56,7 +37,27 @@ test:
 plots: netlists benchlib
 	signoff sim signoff/colamp.toml function --corner typ --out build/signoff/plots_fn
 	signoff sim signoff/colamp.toml staircase --corner typ --out build/signoff/plots_st
-	$(PYTHON) docs/plots.py build/signoff/plots_fn/spec/function/typ build/signoff/plots_st/spec/staircase/typ
+	$(PYTHON) doc/plots.py build/signoff/plots_fn/spec/function/typ build/signoff/plots_st/spec/staircase/typ
+
+# short benches at the crossings into doc/crossings.md, outside CI (BENCHES="clkgen reader" for some)
+.PHONY: crossings
+crossings: netlists benchlib
+	$(PYTHON) benches/crossings.py $(BENCHES)
+
+# each op-amp device's regime and the open-loop gain at slow and fast (opamp bench, outside CI)
+.PHONY: regime
+regime: netlists
+	for c in slow fast; do signoff sim signoff/colamp.toml opamp --corner $$c --out build/signoff/regime_$$c || exit 1; \
+	  grep -h '^m[a-z0-9]*:' build/signoff/regime_$$c/spec/opamp/$$c/run.log; done
+
+# stage 1 drawn in batch Magic into build/layout/stage1.gds
+.PHONY: layout
+layout: build/layout/stage1.gds
+
+build/layout/stage1.gds: layout/stage1.tcl
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/stage1.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/magic.log)"; exit 1; }
 
 clean:
 	rm -rf build

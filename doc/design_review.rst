@@ -129,7 +129,7 @@ fix does not meet its limit yet stands in ``signoff/pending``.
      - 1/beta <= 8 in every stage with the op-amp's input counted: a smaller input pair behind a
        second stage, and larger units in stages 2 and 3 where the pair can't shrink.
      - settling (gain_s1..3); staircase (gain at slow)
-     - Not fixed in the IP: the single-stage op-amp is still in. The two-stage op-amp's input (L = 0.5, 7 + 14 um) holds 1/beta near 6.9 in stages 2 and 3 (doc/design-notes.md 21).
+     - Not fixed in the IP: the single-stage op-amp is still in. The two-stage op-amp's input (L = 0.5, 7 + 14 um) holds 1/beta near 6.9 in stages 2 and 3 (doc/design-notes.md 27).
    * - R12
      - Fractional Cs trims set at typ are wrong elsewhere: 1 and 8 of 40 seeds keep stage 1 within
        3 % at slow 0 and 70 C, and the staircase reads 88.9 V/V at ff 1.1 V 70 C.
@@ -137,7 +137,7 @@ fix does not meet its limit yet stands in ``signoff/pending``.
      - Every Cs and Cf a whole number of units; the gain comes from loop gain (>= 60 dB typ,
        >= 57 dB at slow and fast).
      - mismatch (mm_gain); staircase (gain at every corner)
-     - Not fixed: the trims stay with the single-stage op-amp (doc/design-notes.md 25). With the two-stage op-amp and whole units, function read 96.2 V/V at typ (schematic, from its operating point).
+     - Not fixed: the trims stay with the single-stage op-amp (doc/design-notes.md 31). With the two-stage op-amp and whole units, function read 96.2 V/V at typ (schematic, from its operating point).
    * - R13
      - A single stage with a cross-coupled load gets no gain from it, because a boost at the centre
        latches at the ends of the swing: 38 to 42 dB, and settling misses by 0.6 to 2.3 %.
@@ -182,7 +182,7 @@ fix does not meet its limit yet stands in ``signoff/pending``.
      - Non-dominant pole >= 2 times the unity-gain frequency in the auto-zero loop, the switch pole
        counted; cmfb gain near 0.3; the nulling device gated to stay in triode at slow.
      - stability (pm_dm and pm_cm in the auto-zero configuration)
-     - Open: the two-stage op-amp's auto-zero margin was 42 to 59 deg at typ and 38 to 54 deg at fast in three attempts (doc/design-notes.md 22); the IP's single stage keeps pm_dm (stability bench).
+     - Open: the two-stage op-amp's auto-zero margin was 42 to 59 deg at typ and 38 to 54 deg at fast in three attempts (doc/design-notes.md 28); the IP's single stage keeps pm_dm (stability bench).
    * - R19
      - Unity-gain frequencies of 8 and 7 MHz at 1/beta 7.8 and 6.8 give tau ~155 ns, so
        settle_s2 and settle_s3 read ~0.34 % at slow.
@@ -208,4 +208,4 @@ fix does not meet its limit yet stands in ``signoff/pending``.
        on stage A's outputs, four cmfb compensations. The single-stage op-amp stays in the IP.
      - startup (every start); staircase, settling and mismatch at slow
      - Scratch colamp runs and startup bench at typ, schematic: no start settled within 60 us
-       (doc/design-notes.md 23, 25).
+       (doc/design-notes.md 29, 31).

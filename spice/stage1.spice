@@ -26,14 +26,4 @@ xfon outn fn a ab vdd vss bootsw
 * bottom-plate short while amplifying: the input common mode moves no charge
 xbs bp bn a ab vdd vss bootsw
 
-* estimated wire loads until drawn: summing nodes 10 fF, outputs 20 fF,
-* Cs bottom plates 5 x 2 fF of plate parasitic + 8 fF, Cf plates 2 + 5 fF
-cw_gp gp vss 10f
-cw_gn gn vss 10f
-cw_op outp vss 20f
-cw_on outn vss 20f
-cw_bp bp vss 18f
-cw_bn bn vss 18f
-cw_fp fp vss 7f
-cw_fn fn vss 7f
 .ends stage1

@@ -9,9 +9,9 @@ each (no m=, so each unit draws its own mismatch). Per side: Cs = 5 units (CS*),
 Top plates (c0) all go to the op-amp input side (xp, xn): the bottom plate's parasitic to substrate then
 sits on the driven nodes (sp, sn, fp, fn). Laid out common-centroid in 3 x 4 with a ring of 18 dummy
 units (DM*), both plates on vss. 5:1 sets the stage-1 gain of 5; MIM matching 0.28 % per 100 um2 unit.
-CTP, CTN (6.3 x 6.3 um, 83 fF = 0.40 unit) add to Cs: they restore the gain of 5 that the op-amp's finite
-gain (~43 dB) and input capacitance (~0.7 pF) take away: 5 / (1 + (Cs + Cf + Cp)/(Cf A)) is 4.64 without
-them (function bench, typ, schematic). The trim is right at typ alone.} -400 -700 0 0 0.25 0.25 {}
+CTP, CTN (8.25 x 8.25 um, ~140 fF = 0.68 unit) add to Cs: they restore the gain that the single-stage op-amp's
+~41 dB, its input capacitance (~0.7 pF) and the drawn summing nodes take away, 5 / (1 + (Cs + Cf + Cp)/(Cf A)),
+set for the extracted stage at slow, where the loss is largest. A stopgap until the op-amp has the gain.} -400 -700 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -560 -500 0 0 {name=p1 lab=xp}
 C {devices/iopin.sym} -560 -460 0 0 {name=p2 lab=xn}
 C {devices/iopin.sym} -560 -420 0 0 {name=p3 lab=sp}
@@ -38,11 +38,11 @@ C {devices/lab_pin.sym} 400 -450 0 0 {name=l10 lab=sp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -480 0 0 {name=CFP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -510 0 0 {name=l11 lab=xp}
 C {devices/lab_pin.sym} 500 -450 0 0 {name=l12 lab=fp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -480 0 0 {name=CTP model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -480 0 0 {name=CTP model=cap_mim_m3_1 W=8.25 L=8.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -510 0 0 {name=l61 lab=xp}
 C {devices/lab_pin.sym} 600 -450 0 0 {name=l62 lab=sp}
 T {side n: Cs = 5 units, Cf = 1 unit} -20 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -320 0 0 {name=CTN model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -320 0 0 {name=CTN model=cap_mim_m3_1 W=8.25 L=8.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -350 0 0 {name=l63 lab=xn}
 C {devices/lab_pin.sym} 600 -290 0 0 {name=l64 lab=sn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -320 0 0 {name=CSN1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}

@@ -30,11 +30,11 @@ stage 2 samples, stage 3 amplifies and the modulator tracks; it opens at ck's ri
 
 ## Results
 
-Every figure comes from `signoff run signoff/colamp.toml` on the schematic netlists with the
-single-stage op-amp, at the corners `typ` (tt 1.2 V 27 C), `slow` (ss 1.1 V 0 C) and `fast`
+Every figure comes from `signoff run signoff/colamp.toml` with the single-stage op-amp, on the
+extracted stage 1 (signoff/stage1.toml draws and checks it) and the schematic netlists of the rest, at the corners `typ` (tt 1.2 V 27 C), `slow` (ss 1.1 V 0 C) and `fast`
 (ff 1.3 V 70 C). After a run the whole table is in build/signoff/colamp/spec/table.md, and every
 open row stands in `signoff/pending` with its reason. The two-stage op-amp that the settling and
-mismatch rows need is not in the IP yet (doc/design-notes.md, entries 21 to 25).
+mismatch rows need is not in the IP yet (doc/design-notes.md, entries 27 to 31).
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|

@@ -14,7 +14,7 @@ committed; the committed benches are named where they show the result.
    cosh(v/n UT) at +-75 mV a side, so a load strong enough to boost the gain latches at the ends of
    the swing. The input capacitance (~0.6 pF) makes 1/beta ~9.5 in stage 1 and ~13 in stages 2, 3, so
    the static gain error is 6 to 9 % a stage. Stand-in: Cs trims (entry 9). The two-stage op-amp that
-   should replace it is not working yet (entries 21 to 25).
+   should replace it is not working yet (entries 27 to 31).
 2. **Input pfet W=40 left the P tail in triode at typ** (tp 0.1 V below vdd, tail 3.7 uA; stage-1
    settling time constant 167 ns, scratch stage-1 run, typ). Fix: input pfet W=60, tail W=40:
    tail 6.9 uA, time constant ~100 ns.
@@ -129,13 +129,41 @@ committed; the committed benches are named where they show the result.
     Widening the starved copy (W 8.4 to 16.8 at L=4) collapsed the lead to ~1 ns by charge
     sharing at its drain, so the lead is steep in that width and must be checked when drawn.
 
+## Layout (stage 1)
+
+21. **Summing nodes routed through the port bus** carried 164 fF each in the first floorplan. Fix:
+    the op-amp sits straight under the capacitor array and the summing nodes take short metal-4
+    routes (gp, gn ~139 fF in all, 56 fF of it to bp inside the array, the same for every unit).
+22. **MIM plate stubs on metal 3** broke Magic's capm spacing (1.34 um) to the next plate. Fix: the
+    bottom plates connect only through full-width plate extensions or the generator's metal-4 strip.
+23. **A one-via vdd jumper** left a 0.3 um metal-3 stub under the minimum area (met3.6). Fix: the left
+    vdd and vss jumpers go; those tracks span the whole row and the right side carries the ports.
+24. **Summing nodes across the op-amp.** Each summing node first ran the op-amp's full width to the
+    input on the far side, 1.5 um from the cmc line: gn-gp 17.8 fF, gp-cmc 12.7 fF, stage-1 gain
+    4.641 at slow (stage1 bench, extracted). Fix: the op-amp is placed mirrored, so that inn faces
+    the gp spine and inp the gn spine: 12.7 and 5.1 fF, 4.667 at slow.
+25. **A track order that passed for the wrong reason.** Each input track beside its own-side output
+    met the stage-1 row at every corner (5.127, 4.852, 5.088), but 19 to 21 fF of input-to-output
+    coupling was cancelling part of Cf, so the gain rested on the wiring. Rejected; the kept order
+    only separates outp from outn and the stage's inn from outp on the bus.
+26. **The drawn stage lost 1.4 % of its gain at typ and 3.6 % at slow** against its schematic
+    without wire loads (stage1 bench: 4.877, 4.667, 4.809 extracted against 4.945, 4.843, 4.907 at
+    typ, slow, fast), and with it the chain's gain at slow fell to 86.8 V/V (staircase, slow,
+    extracted stage 1). Each fF between a summing node and an output is ~0.5 % of Cf, and the gp, gn
+    and output parasitics raise 1/beta, which the single-stage op-amp's ~40 dB turns into gain error.
+    Removing the extracted capacitors group by group (slow): all 4.837, those on gp/gn 4.786, on the
+    outputs 4.787. Fix within the stopgap of entry 9: stage 1's trim units grow from 6.3 to 8.25 um
+    (83 to ~140 fF), centred on the drawn stage's spread over the corners: stage1_gain 5.115, 4.873,
+    5.044 (signoff/stage1.toml, extracted), chain 98.9, 90.6, 94.8 V/V at typ, slow, fast
+    (staircase, extracted stage 1). Both rows now pass by little at slow.
+
 ## Two-stage op-amp (not in the IP yet)
 
 The two-stage op-amp was drawn, sized and run at the three corners, and then taken out again: its
 common-mode loop has more than one stable state. The schematics are not kept in the repository;
 the sizes below are enough to rebuild it.
 
-21. **Sizing.** Stage A: input inverters at L=0.5 (nfet 7, pfet 14 um) so that even at slow the
+27. **Sizing.** Stage A: input inverters at L=0.5 (nfet 7, pfet 14 um) so that even at slow the
     tails, not the devices, limit the current; diode-connected load inverters at W/L 0.05 of the
     input's and cross-coupled ones at 0.57 of those (alpha by size). Stage B: inverters 12/0.7 and
     18/0.7 from a P tail at 16 times the bias pfet. Miller capacitor 13 x 13 um with a triode nfet
@@ -144,7 +172,7 @@ the sizes below are enough to rebuild it.
     26.1 dB), op-amp current 9.2, 4.3, 12.8 uA, unity-gain frequency 15.5, 10.0, 19.2 MHz. With it
     and whole capacitor units the whole IP read 96.2 V/V (function bench, typ, schematic, started
     from its operating point) and 45.2 uW (power bench, typ).
-22. **Phase margin of the auto-zero loop (beta = 1) below 60 degrees at typ and fast**, same bench.
+28. **Phase margin of the auto-zero loop (beta = 1) below 60 degrees at typ and fast**, same bench.
     Three attempts: the nulling device at 3/0.5 on vdd: 42, 67, 38 deg at typ, slow, fast; the
     nulling device gated from stage B's tail node, to follow stage B: 23 to 54 deg at typ and 13 to
     27 at fast, because its resistance decoupled the Miller capacitor; the nulling device at 1.5/0.5:
@@ -153,19 +181,19 @@ the sizes below are enough to rebuild it.
     1.55 times from slow to typ and 1.9 times to fast, so the unity-gain frequency that settling
     needs at slow is twice as high elsewhere, while stage B's pole, bounded by the power row, does
     not follow; and a vdd-gated nulling device sits at threshold at slow.
-23. **The auto-zero short makes the common-mode loop positive.** With the outputs tied to the
+29. **The auto-zero short makes the common-mode loop positive.** With the outputs tied to the
     inputs, a common-mode change passes two inversions and comes back with the same sign. With cmc
     on stage A's N tail every op-amp latched from rest with both outputs at ~18 mV and cmc at the
     rail (scratch colamp run, typ): the inputs are then low, the input nfets off, and the N tail
     cannot reach stage A's outputs. Tried: cmc on the P tail and a fixed N tail from an internal
     mirror of vbp, so that either tail can overpower the other. The function bench then met its row
-    at typ from the operating point (entry 21).
-24. **The cmfb's speed against its accuracy.** Without the MOS capacitor the stages' common mode
+    at typ from the operating point (entry 27).
+30. **The cmfb's speed against its accuracy.** Without the MOS capacitor the stages' common mode
     wandered between 0.33 and 0.65 V from phase to phase (cmfb DC gain ~8); with a DC gain of ~2 it
     settled but 100 to 150 mV low; with the capacitor (32/16) and its series device it was periodic
     and 40 to 56 mV low, the sense inverters' trip at P/N 2 and L=4 (0.561 V at typ). P/N 4 at L=2
     moves the trip to -2, -32, +33 mV of vdd/2 at typ, slow, fast (scratch inverter runs).
-25. **Still more than one stable state (open).** From a supply ramp and from every held start no
+31. **Still more than one stable state (open).** From a supply ramp and from every held start no
     start settled within 60 us (startup bench, typ, schematic) with four compensations of the cmfb
     (capacitor 32/16, 16/16, 8/16, series device 0.42/0.35 or 0.42/1) and with cmc-gated pull-downs,
     and pull-ups, added on stage A's outputs. In the whole sign-off run at slow the staircase at
@@ -175,17 +203,17 @@ the sizes below are enough to rebuild it.
 
 ## Benches
 
-26. **Holding floating nodes with 1e15 ohm resistors failed the 5 mV operating-point check** in the noise bench (the .op 0.73 V off
+32. **Holding floating nodes with 1e15 ohm resistors failed the 5 mV operating-point check** in the noise bench (the .op 0.73 V off
     the transient at typ). Fix: noiseless 1e15 H inductors; and the outputs and cmc are held too,
     since with current-source tails and a slow cmc the common mode has no static level of its own
     (85 mV off at fast otherwise).
-27. **ngspice's transient cannot take a 1e18 H hold** (time step too small): the stability bench's
+33. **ngspice's transient cannot take a 1e18 H hold** (time step too small): the stability bench's
     hold is 1 H in the transient and altered to 1e18 H for .op and .ac.
-28. **A single frozen phase drives cmc to that phase's own balance**, hundreds of mV from its
+34. **A single frozen phase drives cmc to that phase's own balance**, hundreds of mV from its
     periodic level at slow: the stability bench holds cmc and the boot bottom plates at their
     transient levels.
-29. **The first settling bench stretched the phase by slowing the clock's time**, which also slowed
+35. **The first settling bench stretched the phase by slowing the clock's time**, which also slowed
     the edge that ends the phase tenfold (stage 2 read 103 %). Fix: the clock's time stands still in
     the middle of the phase; the edges keep their 5 ns.
-30. **`{vdd}` in a .control section is not a parameter**: the mismatch bench's figures failed. Fix:
+36. **`{vdd}` in a .control section is not a parameter**: the mismatch bench's figures failed. Fix:
     .csparam for every parameter that a control section reads.
