@@ -30,11 +30,14 @@ stage 2 samples, stage 3 amplifies and the modulator tracks; it opens at ck's ri
 
 ## Results
 
-Every figure comes from `signoff run signoff/colamp.toml` with the single-stage op-amp, on the
-extracted stage 1 (signoff/stage1.toml draws and checks it) and the schematic netlists of the rest, at the corners `typ` (tt 1.2 V 27 C), `slow` (ss 1.1 V 0 C) and `fast`
+Every figure comes from `signoff run signoff/colamp.toml` on the schematic netlists with the
+single-stage op-amp and stage 1's earlier 6.3 um trim units, at the corners `typ` (tt 1.2 V 27 C), `slow` (ss 1.1 V 0 C) and `fast`
 (ff 1.3 V 70 C). After a run the whole table is in build/signoff/colamp/spec/table.md, and every
 open row stands in `signoff/pending` with its reason. The two-stage op-amp that the settling and
-mismatch rows need is not in the IP yet (doc/design-notes.md, entries 27 to 31).
+mismatch rows need is not in the IP yet (doc/design-notes.md, entries 27 to 31). Stage 1 is drawn
+and passes `signoff run signoff/stage1.toml` (DRC, LVS, stage1_gain 5.115, 4.873, 5.044 V/V at typ,
+slow, fast on the extracted netlist); its trim units grew to 8.25 um for the drawn parasitics, and
+with the extracted stage the staircase read 98.9, 90.6, 94.8 V/V (signoff sim, extracted stage 1).
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|

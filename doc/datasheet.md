@@ -73,9 +73,19 @@ schematic netlists (signoff sim, the same benches as the sign-off run).
 | bias | beta multiplier (K = 8) with a triode LVT nfet as its resistor, start-up | xschem/bias.sch |
 | bootsw | clock-bootstrapped NMOS switch (W=2 L=0.35), 250 fF boot capacitor, gate limited by an nfet diode to vdd | xschem/bootsw.sch |
 | clkgen | cross-coupled NAND clock gates, long-L lead delays for p1e/p2e starved from a local weak-inversion reference, 3/2-inversion drivers | xschem/clkgen.sch |
-| caparray1 | stage-1 capacitors: Cs 5 x 206 fF + 83 fF trim, Cf 206 fF a side, 18 dummies | xschem/caparray1.sch |
+| caparray1 | stage-1 capacitors: Cs 5 x 206 fF + ~140 fF trim, Cf 206 fF a side, 18 dummies (drawn in layout/stage1.tcl) | xschem/caparray1.sch |
 | stage1, stage2, stage3 | auto-zeroed, offset-storing SC gain stages, 9 bootstrapped switches each; stages 2, 3 on 102 fF units | spice/stage*.spice |
 | colamp | clkgen, bias, three stages | spice/colamp.spice |
+
+## Layout
+
+Stage 1 is drawn whole by layout/stage1.tcl (`make layout`), 43,988 um2: the capacitor array in the
+middle with its dummy ring, the bootstrapped switches beside their capacitors on either side, the
+op-amp below with its input pair interdigitated and its halves mirrored, and the cmfb and vcmref at
+its side. `signoff run signoff/stage1.toml` finds no DRC error, an LVS match and, on the
+capacitance-extracted netlist, a stage-1 gain of 5.115, 4.873 and 5.044 V/V at typ, slow and fast.
+
+![stage 1 layout](stage1_layout.png)
 
 ## What changed from the 0.9 V original, and why
 
@@ -90,4 +100,4 @@ integrated biosensor applications" (sections cited below).
 | op-amp | inverter pair with tails; the cross-coupled load dropped once the tails were added (section 3.4.1); 48.5 dB, 2.3 uW | inverter pair with the cross-coupled inverter load kept (weak, equal diode and cross inverters, so it never latches), P tail from a bias reference, N tail from the cmfb | the load is the technique this design rests on; the P tail holds the current over corners |
 | common-mode feedback | switched-capacitor sensing and a sub-threshold op-amp (section 3.5) | continuous inverter cmfb, non-inverting overall, slow (MOS cap) with a lead zero | no extra clocked capacitors on the outputs; the stability bench checks the loop's sign |
 | stage | two feedback capacitors so the output holds over both phases (section 3.6.1) | one Cf, held on vcm while sampling: it stores the op-amp's offset, and the output is read at the end of the amplify phase | the op-amp's offset no longer reaches the output amplified by the later stages |
-| gain trims | none | a trim capacitor in each Cs (83, 55, 40 fF) | the single-stage op-amp's ~41 dB leaves a 6 to 9 % static error a stage (doc/design-notes.md) |
+| gain trims | none | a trim capacitor in each Cs (~140, 55, 40 fF; stage 1's set for its extracted layout) | the single-stage op-amp's ~41 dB leaves a 6 to 9 % static error a stage (doc/design-notes.md) |
