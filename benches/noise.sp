@@ -371,7 +371,7 @@ end
 let dev_p1 = 1000*dev
 set devat_p1 = "$devat"
 * Cp of stages 1 and 3, which sample in this state; the source's resistance
-let cp1 = @c.xa.xs1.cw_gp[capacitance] + @m.xa.xs1.xamp.xmn2.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xa.xs1.xamp.xmp2.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xa.xs1.xamp.xmxn2.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xa.xs1.xamp.xmxp2.msky130_fd_pr__pfet_01v8_lvt[cgg]
+let cp1 = @m.xa.xs1.xamp.xmn2.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xa.xs1.xamp.xmp2.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xa.xs1.xamp.xmxn2.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xa.xs1.xamp.xmxp2.msky130_fd_pr__pfet_01v8_lvt[cgg]
 let cp3 = @c.xa.xs3.cw_gp[capacitance] + @m.xa.xs3.xamp.xmn2.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xa.xs3.xamp.xmp2.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xa.xs3.xamp.xmxn2.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xa.xs3.xamp.xmxp2.msky130_fd_pr__pfet_01v8_lvt[cgg]
 let rsrc = @r.xsrc.rsp[resistance]
 set opp1 = $curplot
