@@ -18,10 +18,13 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/netlist -N $*.spice $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-benchlib: build/benchlib/loopprobe_stages.spice
+benchlib: build/benchlib/loopprobe_stages.spice build/benchlib/colamp_schematic.spice
 
 build/benchlib/loopprobe_stages.spice: benches/lib/make_loopprobe.py spice/stage1.spice spice/stage2.spice spice/stage3.spice
 	$(PYTHON) benches/lib/make_loopprobe.py $@
+
+build/benchlib/colamp_schematic.spice: benches/lib/make_schematic_top.py spice/stage1.spice spice/colamp.spice
+	$(PYTHON) benches/lib/make_schematic_top.py $@
 
 sim: netlists benchlib
 	signoff sim signoff/colamp.toml $(BENCH) --corner $(CORNER) --out $(OUT)
@@ -37,7 +40,8 @@ test:
 plots: netlists benchlib
 	signoff sim signoff/colamp.toml function --corner typ --out build/signoff/plots_fn
 	signoff sim signoff/colamp.toml staircase --corner typ --out build/signoff/plots_st
-	$(PYTHON) doc/plots.py build/signoff/plots_fn/spec/function/typ build/signoff/plots_st/spec/staircase/typ
+	signoff sim signoff/colamp.toml settling --corner typ --out build/signoff/plots_se
+	$(PYTHON) doc/plots.py build/signoff/plots_fn/spec/function/typ build/signoff/plots_st/spec/staircase/typ build/signoff/plots_se/spec/settling/typ
 
 # short benches at the crossings into doc/crossings.md, outside CI (BENCHES="clkgen reader" for some)
 .PHONY: crossings

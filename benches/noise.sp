@@ -1,5 +1,8 @@
 * noise: input-referred noise of the IP from 1 Hz to 1 kHz, an estimate from .noise plus kT/C (row noise)
-.include spice/colamp.spice
+* the specification judges noise on the schematic: stage 1 here is its schematic copy (make benchlib)
+.include spice/stage2.spice
+.include spice/stage3.spice
+.include build/benchlib/colamp_schematic.spice
 .include benches/lib/source.spice
 .include benches/lib/clocks.spice
 * KLU breaks .noise, so the sparse solver is used
@@ -39,7 +42,7 @@ vsp sp 0 dc {vicm} ac 1
 vsn sn 0 {vicm}
 xsrc sp sn inp inn 0 tiasrc
 xck ck ckb 0 clksrc
-xa inp inn outp outn ck ckb vdd 0 colamp
+xa inp inn outp outn ck ckb vdd 0 colampsch
 vrst rst 0 pulse(0 {vdd} 1.1u 5n 5n 0.79u 2u)
 xload outp outn heldp heldn ckb ck rst vdd 0 nzload
 

@@ -38,6 +38,10 @@ meas tran s2_prev find d2 at=21.99u
 meas tran s2_end find d2 at=23.99u
 meas tran s3_prev find d3 at=22.99u
 meas tran s3_end find d3 at=24.99u
+* the stages' outputs around the step, for the datasheet's plot (doc/plots.py)
+set wr_singlescale
+set wr_vecnames
+wrdata settling.dat d1 d2 d3
 * keep the figures as variables: each run makes a new plot
 set s1p = $&s1_prev
 set s1e = $&s1_end

@@ -33,10 +33,11 @@ sc2l xdut.xs2.cmc 0 ctl_cl 0 hold
 sc3l xdut.xs3.cmc 0 ctl_cl 0 hold
 sbia xdut.vbp vdd ctl_bi 0 hold
 .save v(vdd) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(outp) v(outn)
-* the boosted nodes of every switch instance (9 a stage: xshp xshn xazp xazn xfrp xfrn xfop xfon xbs)
-.save v(xdut.xs1.xshp.gate) v(xdut.xs1.xshp.top) v(xdut.xs1.xshn.gate) v(xdut.xs1.xshn.top) v(xdut.xs1.xazp.gate) v(xdut.xs1.xazp.top)
-+ v(xdut.xs1.xazn.gate) v(xdut.xs1.xazn.top) v(xdut.xs1.xfrp.gate) v(xdut.xs1.xfrp.top) v(xdut.xs1.xfrn.gate) v(xdut.xs1.xfrn.top)
-+ v(xdut.xs1.xfop.gate) v(xdut.xs1.xfop.top) v(xdut.xs1.xfon.gate) v(xdut.xs1.xfon.top) v(xdut.xs1.xbs.gate) v(xdut.xs1.xbs.top)
+* the boosted nodes of every switch instance (9 a stage: xshp xshn xazp xazn xfrp xfrn xfop xfon xbs);
+* stage 1 is the extracted layout, flat: its switches' nodes are named xshp_gate, xshp_top, ...
+.save v(xdut.xs1.xshp_gate) v(xdut.xs1.xshp_top) v(xdut.xs1.xshn_gate) v(xdut.xs1.xshn_top) v(xdut.xs1.xazp_gate) v(xdut.xs1.xazp_top)
++ v(xdut.xs1.xazn_gate) v(xdut.xs1.xazn_top) v(xdut.xs1.xfrp_gate) v(xdut.xs1.xfrp_top) v(xdut.xs1.xfrn_gate) v(xdut.xs1.xfrn_top)
++ v(xdut.xs1.xfop_gate) v(xdut.xs1.xfop_top) v(xdut.xs1.xfon_gate) v(xdut.xs1.xfon_top) v(xdut.xs1.xbs_gate) v(xdut.xs1.xbs_top)
 + v(xdut.xs2.xshp.gate) v(xdut.xs2.xshp.top) v(xdut.xs2.xshn.gate) v(xdut.xs2.xshn.top) v(xdut.xs2.xazp.gate) v(xdut.xs2.xazp.top)
 + v(xdut.xs2.xazn.gate) v(xdut.xs2.xazn.top) v(xdut.xs2.xfrp.gate) v(xdut.xs2.xfrp.top) v(xdut.xs2.xfrn.gate) v(xdut.xs2.xfrn.top)
 + v(xdut.xs2.xfop.gate) v(xdut.xs2.xfop.top) v(xdut.xs2.xfon.gate) v(xdut.xs2.xfon.top) v(xdut.xs2.xbs.gate) v(xdut.xs2.xbs.top)
@@ -83,9 +84,9 @@ while run < 5
 * largest boosted node of any switch in this start
 * Every other switch node lies between 0 and vdd, so this bounds each terminal pair.
   let vb = 0
-  foreach sw xs1.xshp xs1.xshn xs1.xazp xs1.xazn xs1.xfrp xs1.xfrn xs1.xfop xs1.xfon xs1.xbs xs2.xshp xs2.xshn xs2.xazp xs2.xazn xs2.xfrp xs2.xfrn xs2.xfop xs2.xfon xs2.xbs xs3.xshp xs3.xshn xs3.xazp xs3.xazn xs3.xfrp xs3.xfrn xs3.xfop xs3.xfon xs3.xbs
+  foreach sw xs1.xshp_ xs1.xshn_ xs1.xazp_ xs1.xazn_ xs1.xfrp_ xs1.xfrn_ xs1.xfop_ xs1.xfon_ xs1.xbs_ xs2.xshp. xs2.xshn. xs2.xazp. xs2.xazn. xs2.xfrp. xs2.xfrn. xs2.xfop. xs2.xfon. xs2.xbs. xs3.xshp. xs3.xshn. xs3.xazp. xs3.xazn. xs3.xfrp. xs3.xfrn. xs3.xfop. xs3.xfon. xs3.xbs.
     foreach nd gate top
-      let vn = vecmax(v(xdut.{$sw}.{$nd}))
+      let vn = vecmax(v(xdut.{$sw}{$nd}))
       let vb = (vb + vn + abs(vb - vn))/2
     end
   end

@@ -4,7 +4,7 @@ Design review
 Each row is a concrete case in which the plan, or a circuit built to it, fails: worked through at
 its worst corner with real loads and parasitics. R1 to R10 and P1, P2 were found in the plan before
 design work. R11 to R20 come from the single-stage op-amp, as built and measured, and from the plan of the
-two-stage op-amp meant to replace it; R21 from building that op-amp.
+two-stage op-amp meant to replace it; R21 from building that op-amp; R22 from the drawn stage 1.
 
 Severity is high when a binding row fails, or passes falsely, at some corner; medium when the case
 leaves a row at the edge of its limit; low when it only erodes a margin. The last column names the
@@ -46,7 +46,7 @@ fix does not meet its limit yet stands in ``signoff/pending``.
      - high
      - ``bias``, an all-MOS beta multiplier with start-up, sets every P tail; the cmfb sets the N
        tails.
-     - power (i_oa1..3_ua, i_bias_ua); startup with the bias held at zero
+     - power (i_oa2_ua, i_oa3_ua: stage 1 is extracted flat, its devices unnamed; i_bias_ua); startup with the bias held at zero
      - power 36.5 uW typ; tails 7.7 to 7.9 uA at typ; at slow the tails fall into triode (R14)
    * - R4
      - The input inverters' Cgd and the input-output wiring sit beside Cf: with 50 fF units the
@@ -209,3 +209,14 @@ fix does not meet its limit yet stands in ``signoff/pending``.
      - startup (every start); staircase, settling and mismatch at slow
      - Scratch colamp runs and startup bench at typ, schematic: no start settled within 60 us
        (doc/design-notes.md 29, 31).
+   * - R22
+     - The drawn stage 1's summing nodes see unequal capacitance to quiet nets (vbp's track beside
+       one input only: 68.2 against 60.3 fF), and the summing nodes' common-mode step between the
+       phases leaves a 0.81 mV offset at stage 1's output; with 1 mV in, the startup bench never
+       saw the right difference.
+     - medium
+     - A vdd track beside the other input mirrors vbp's (layout/stage1.tcl): 70.5 and 68.7 fF,
+       0.25 mV.
+     - startup (difference at every amplify end); stage1_gain
+     - startup 12 us at typ (signoff sim, extracted stage 1); stage1_gain 4.872 to 5.116 V/V
+       (signoff/stage1.toml); doc/design-notes.md 37

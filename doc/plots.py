@@ -1,5 +1,6 @@
-"""The datasheet's plots from a function and a staircase run (make plots)."""
+"""The datasheet's plots from a function, a staircase and a settling run (make plots)."""
 import os
+import re
 import sys
 
 import matplotlib
@@ -21,7 +22,7 @@ def plot_function(folder):
     ax.plot(reads.input_time * 1e3, reads.output * 1e3, ".", ms=2.5, label="held output, read at ck rise + 50 ns")
     ax.set_xlabel("sampling instant (ms)")
     ax.set_ylabel("mV")
-    ax.set_title(f"function bench, typ, schematic: 1 kHz 3 mVppd in, gain {gain:.2f} V/V", fontsize=10)
+    ax.set_title(f"function bench, typ, extracted stage 1: 1 kHz 3 mVppd in, gain {gain:.2f} V/V", fontsize=10)
     ax.legend(fontsize=8, loc="lower left")
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -49,13 +50,49 @@ def plot_staircase(folder):
     ax2.set_ylabel("level residual (% of 300 mV)")
     ax2.set_title("static nonlinearity", fontsize=9)
     ax2.grid(alpha=0.3)
-    fig.suptitle("staircase bench, typ, vicm 0.4 V, schematic", fontsize=10)
+    fig.suptitle("staircase bench, typ, vicm 0.4 V, extracted stage 1", fontsize=10)
     fig.tight_layout()
     fig.savefig(os.path.join(DOC_DIR, "staircase_typ.png"))
 
 
+def settling_figures(log_text):
+    """The settling bench's phase-end values (s1_prev, s1_end, s1_long, ...) from its ngspice log."""
+    found = {}
+    for name, value in re.findall(r"^(s[123]_(?:prev|end|long))\s*=\s*([-+0-9.eE]+)", log_text, re.M):
+        found[name] = float(value)
+    missing = [f"s{k}_{p}" for k in (1, 2, 3) for p in ("prev", "end", "long") if f"s{k}_{p}" not in found]
+    if missing:
+        raise ValueError(f"the settling log lacks {', '.join(missing)}")
+    return found
+
+
+def plot_settling(folder, corner="typ"):
+    waves = held.read_wrdata(os.path.join(folder, "settling.dat"))
+    with open(os.path.join(folder, "run.log")) as log:
+        fig_values = settling_figures(log.read())
+    fig, axes = plt.subplots(1, 3, figsize=(6.4, 2.8), dpi=80, sharey=True)
+    # each stage amplifies the step in [21 + k, 22 + k] us
+    for k, ax in zip((1, 2, 3), axes):
+        t, d = waves["time"], waves[f"d{k}"]
+        t0, t1 = (21 + k) * 1e-6, (22 + k) * 1e-6
+        inside = (t >= t0 - 0.05e-6) & (t <= t1)
+        prev, final = fig_values[f"s{k}_prev"], fig_values[f"s{k}_long"]
+        error = (d[inside] - final) / (final - prev) * 100
+        ax.plot((t[inside] - t0) * 1e9, error, lw=0.8)
+        ax.axhspan(-0.2, 0.2, color="0.85")
+        ax.set_ylim(-2, 2)
+        ax.set_xlabel("ns into its amplify phase")
+        ax.set_title(f"stage {k}: {100 * abs(fig_values[f's{k}_end'] - final) / abs(final - prev):.2f} % at the end", fontsize=9)
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("error (% of its step)")
+    fig.suptitle(f"settling bench, {corner}: each stage against its tenfold-stretched phase (band: 0.2 %), extracted stage 1", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(DOC_DIR, f"settling_{corner}.png"))
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 doc/plots.py FUNCTION_DIR STAIRCASE_DIR")
+    if len(sys.argv) != 4:
+        sys.exit("usage: python3 doc/plots.py FUNCTION_DIR STAIRCASE_DIR SETTLING_DIR")
     plot_function(sys.argv[1])
     plot_staircase(sys.argv[2])
+    plot_settling(sys.argv[3])

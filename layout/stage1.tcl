@@ -428,7 +428,10 @@ proc draw_amp {} {
     foreach net {outp outn cmc inp inn} { dict set ::track C0,$net $y; set y [expr {$y - 0.6}] }
     set y [expr {$hn + 0.6}]
     foreach net {vss tn outp outn} { dict set ::track C1,$net $y; set y [expr {$y + 0.6}] }
-    foreach net {outp outn vbp inp inn} { dict set ::track C2,$net $y; set y [expr {$y + 0.6}] }
+    # vdd above inn mirrors vbp below inp: the two summing nodes see equal capacitance to quiet nets,
+    # else the summing nodes' common-mode step between phases leaves an offset (0.8 mV at stage 1's
+    # output with vbp beside inp alone)
+    foreach net {outp outn vbp inp inn vdd} { dict set ::track C2,$net $y; set y [expr {$y + 0.6}] }
     set yp [expr {$y + $hp}]
     set y [expr {$yp + $hp + 0.6}]
     foreach net {tp outp outn vdd} { dict set ::track C3,$net $y; set y [expr {$y + 0.6}] }
@@ -443,7 +446,7 @@ proc draw_amp {} {
     set ports {}
     foreach side {-1 1} jumpers {
         {outp {C0 C1 C2 C3} inp {C0 C2} vbp {C2}}
-        {outn {C0 C1 C2 C3} inn {C0 C2} cmc {C0} vss {C1} vdd {C3}}
+        {outn {C0 C1 C2 C3} inn {C0 C2} cmc {C0} vss {C1} vdd {C2 C3}}
     } {
         set xj $xe
         foreach {net chans} $jumpers {
@@ -454,6 +457,8 @@ proc draw_amp {} {
             set xj [expr {$xj + 0.8}]
         }
     }
+    # the vdd track above inn spans the mirror image of the vbp track
+    foreach x [dict get $::pins C2,vbp] { pin C2 vdd [expr {-$x}] }
     draw_tracks
     set ::amp_ports $ports
     save amp

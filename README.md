@@ -67,8 +67,9 @@ with the extracted stage the staircase read 98.9, 90.6, 94.8 V/V (signoff sim, e
 Every bench is a plain ngspice deck in benches/, run by signoff, which supplies the models, the
 corner, the seed and the parameters. The benches that drive the whole IP feed it through the
 transimpedance source (benches/lib/source.spice), clock it from benches/lib/clocks.spice and load it
-with the modulator's sampling input (benches/lib/modload.spice). We always read the held sample at
-ck rise + 50 ns, before the load's reset starts.
+with the modulator's sampling input (benches/lib/modload.spice). Each of them reads the held sample at
+ck rise + 50 ns, before the load's reset starts. Stage 1 is the capacitance-extracted layout in
+every bench of signoff/colamp.toml except stability and noise, which say why.
 
 | bench | what it holds | rows | method |
 |---|---|---|---|
@@ -79,9 +80,9 @@ ck rise + 50 ns, before the load's reset starts.
 | bootsw | bootsw on stage 1's Cs, clocked by kit inverters | boot_ron, boot_ratio | a at 0.2 to 0.65 V; R_on is the change of v(a) - v(b) when 1 uA is drawn, read late in the on phase. |
 | bootstress | bootsw as above | boot_stress | A supply ramp, held levels from 0 to vdd, over-range steps on and between the clock edges and a slow ramp; the largest voltage over every device's terminal pairs. |
 | clkgen | two clkgens with 150 fF on every output, one starting with ck low and one with ck high | clk_* | Four ck edges from 3 to 6 us, timed at vdd/2. |
-| stability | colamp with probe copies of the stages (make benchlib) | pm_dm, pm_cm | A transient under an input staircase, then 14 frozen states whose floating nodes are held at the transient's levels; Tian's double injection at each op-amp's outputs and at cmc. |
-| noise | colamp, source, clocks, load | noise | .op and .noise in each frozen phase, held as in stability; kT/C of every sampling plus the integrated .noise, referred to the input by the nominal gains. An estimate. |
-| power | colamp, with the load on its own supply | power | Mean supply current over 20 periods after a 20 us start-up. |
+| stability | colamp with probe copies of the stages (make benchlib), stage 1 as schematic: the probes go inside each stage, which the flat extracted stage 1 can't take | pm_dm, pm_cm | A transient under an input staircase, then 14 frozen states whose floating nodes are held at the transient's levels; Tian's double injection at each op-amp's outputs and at cmc. |
+| noise | colamp with stage 1 as schematic (a renamed copy, make benchlib: the specification judges noise on the schematic), source, clocks, load | noise | .op and .noise in each frozen phase, held as in stability; kT/C of every sampling plus the integrated .noise, referred to the input by the nominal gains. An estimate. |
+| power | colamp, with the load on its own supply | power | Mean supply current over 20 periods after a 20 us start-up; the P-tail currents of stages 2 and 3 (stage 1's devices have no schematic names in its flat extracted netlist). |
 | startup | colamp from a supply ramp | startup | Five starts: at rest, outputs at opposite rails, cmc at vdd, cmc at 0, bias off. A stage has started when both its common mode and its difference are right at every later phase end. |
 | reader | the modulator load alone, on ideal sources | reader | Held levels of +300 and -300 mV, read as every bench reads. |
 | stage1 | stage 1 (the extracted layout in signoff/stage1.toml) with clkgen and bias, loaded by stage 2 | stage1_gain | Two DC levels of +30 and -30 mV differential; the gain over them. |
@@ -118,7 +119,7 @@ make test                            # the tests of measure/ (pytest)
 ```
 
 `make netlists` turns the xschem leaf cells into build/netlist/, `make benchlib` writes the
-stability bench's probe copies of the stages into build/benchlib/, `make layout` draws stage 1
+stability bench's probe copies of the stages and the noise bench's schematic copy of stage 1 into build/benchlib/, `make layout` draws stage 1
 into build/layout/stage1.gds, `make regime` prints every op-amp device's regime at slow and fast,
 `make crossings` runs the short benches at the crossings into doc/crossings.md, `make plots` draws the
 datasheet's curves, and `.ci/run` is CI (installs, builds, tests, signs off, prints

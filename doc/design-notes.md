@@ -157,6 +157,17 @@ committed; the committed benches are named where they show the result.
     5.044 (signoff/stage1.toml, extracted), chain 98.9, 90.6, 94.8 V/V at typ, slow, fast
     (staircase, extracted stage 1). Both rows now pass by little at slow.
 
+37. **An offset from one quiet track.** Keyed into the whole IP, the extracted stage 1 never
+    started in the startup bench (typ): its difference at every amplify end read 5.93 mV for 1 mV
+    in, against 4.5 to 5.5 mV. The stage had a 0.81 mV output offset (scratch run of the stage1
+    bench's circuit at +30 and -30 mV differential, typ, extracted): vbp's track ran beside inp (the stage's
+    gn) across the op-amp's P row, so gn had 68.2 fF to quiet nets (vdd, vss, vbp) against 60.3 fF
+    on gp, and the summing nodes' common-mode step between the phases moved that difference's
+    charge onto Cf. Removing the capacitors on vbp took the offset to -0.06 mV; a 2 pF
+    decoupling capacitor on vbp did not move it (0.82 mV), so it was static. Fix: a vdd track above
+    inn mirrors vbp below inp (70.5 and 68.7 fF to quiet nets): 0.25 mV, stage-1 gain unchanged
+    (5.119 V/V), DRC and LVS clean (signoff/stage1.toml: stage1_gain 4.872 to 5.116 V/V).
+
 ## Two-stage op-amp (not in the IP yet)
 
 The two-stage op-amp was drawn, sized and run at the three corners, and then taken out again: its
