@@ -44,6 +44,11 @@ plots: netlists benchlib
 crossings: netlists benchlib
 	$(PYTHON) benches/crossings.py $(BENCHES)
 
+# the error-and-noise model's bench at one corner (make model CORNER=slow)
+.PHONY: model
+model: netlists
+	signoff sim signoff/colamp.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
 # each op-amp device's regime and the open-loop gain at slow and fast (opamp bench, outside CI)
 .PHONY: regime
 regime: netlists

@@ -1,0 +1,190 @@
+"""Command bench of the error-and-noise model: block runs, fit, THD and gain against the transistors."""
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from model import chain, decks, fit, netlist
+from model.spice import FitInputError, start, finish, read_text
+from measure import held, staircase
+
+ROOT = decks.ROOT
+SAMPLES = 2 ** 14            # the THD record
+CYCLES = 33                  # input cycles in the record (odd, coprime with 2^14): fin = 33/16384 x 500 kHz
+FS = 500e3
+OUT_VPPD = 0.3               # the THD row's output level
+C_TRACK = 1.2e-12            # the switch run's load (stage 1's Cs); R_on is read at rest, so it hardly matters
+SKIP = 4                     # staircase reads left out for start-up, as measure/staircase.py does
+TOL = 1e-6
+TIMEOUT_S = {"opamp": 300, "switch": 300, "stage": 900, "staircase": 1500}
+
+
+def environment():
+    """signoff's settings for this run; a missing one raises."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise FitInputError(f"not set: {', '.join(missing)}")
+    env = {name: os.environ[name] for name in names}
+    env["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED") or "1"
+    return env
+
+
+def staircase_levels(text):
+    """The differential levels and vicm of benches/staircase.sp: 0, +lv, +2 lv, -lv, -2 lv."""
+    match = re.search(r"^\.param\s+vicm=(\S+)\s+lv=(\S+)", text, re.M)
+    if not match:
+        raise FitInputError("benches/staircase.sp: no `.param vicm=... lv=...` line")
+    vicm, lv = netlist.number(match.group(1)), netlist.number(match.group(2))
+    return np.array([0.0, lv, 2 * lv, -lv, -2 * lv]), vicm
+
+
+def transistor_gain(path):
+    """The transistor staircase's gain, read as measure/staircase.py reads it."""
+    waves = held.read_wrdata(path)
+    reads = held.read_held(waves).after(SKIP)
+    keep = staircase.steady(waves, reads, TOL)
+    vin, out = reads.input[keep], reads.output[keep]
+    n_levels = len(np.unique(staircase.levels(vin, TOL)))
+    if n_levels < staircase.MIN_LEVELS:
+        raise FitInputError(f"{path}: {n_levels} input levels among the steady reads")
+    _, slope = staircase.line_fit(vin, out)
+    return slope, n_levels, len(vin)
+
+
+def write(path, text):
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def main():
+    env = environment()
+    work = env["SIGNOFF_DIR"]
+    temp_k = float(env["SIGNOFF_TEMP"]) + 273.15
+    vdd = float(env["SIGNOFF_VDD"])
+
+    # capacitors from the netlists: stage 1 from signoff's netlist, stages 2 and 3 from spice/
+    library = netlist.subckts(read_text(env["SIGNOFF_NETLIST"]))
+    stage_text = {name: read_text(os.path.join(ROOT, "spice", f"{name}.spice")) for name in ("stage2", "stage3")}
+    colamp_text = read_text(os.path.join(ROOT, "spice", "colamp.spice"))
+    for name, text in stage_text.items():
+        library.update({k: v for k, v in netlist.subckts(text).items() if k == name})
+    library["colamp"] = netlist.subckts(colamp_text)["colamp"]
+    caps = {name: netlist.stage_caps(library, name) for name in ("stage1", "stage2", "stage3")}
+    interstage = [sum(netlist.node_caps(library, "colamp", node)) for node in ("o1p", "o2p", "outp")]
+    sizes = netlist.sizes(caps.values())
+
+    # the decks
+    blocks = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]]
+    top = write(os.path.join(work, "colamp_top.spice"), decks.colamp_top(colamp_text))
+    chain_includes = blocks + [os.path.join(ROOT, "spice", "stage2.spice"),
+                               os.path.join(ROOT, "spice", "stage3.spice"), top]
+    staircase_text = read_text(os.path.join(ROOT, "benches", "staircase.sp"))
+    levels, vicm = staircase_levels(staircase_text)
+    runs = {
+        "staircase": write(os.path.join(work, "staircase.sp"), decks.staircase_deck(chain_includes, staircase_text)),
+        "opamp": write(os.path.join(work, "opamp.sp"), decks.opamp_deck(blocks)),
+        "switch": write(os.path.join(work, "switch.sp"), decks.switch_deck(blocks, sizes, C_TRACK, vdd)),
+    }
+    running = {name: start(deck, work, name) for name, deck in runs.items()}
+    logs = {}
+    try:
+        # the op-amp first: the stage block's inputs sit at its output level
+        logs["opamp"] = finish(running["opamp"], TIMEOUT_S["opamp"])
+        amp, amp_values = fit.opamp(logs["opamp"], os.path.join(work, "opamp_up.dat"),
+                                    os.path.join(work, "opamp_down.dat"))
+        stage_deck = write(os.path.join(work, "stage.sp"),
+                           decks.stage_deck(blocks, interstage[1], amp_values["vo_cm"]))
+        running["stage"] = start(stage_deck, work, "stage")
+
+        # the fit
+        logs["switch"] = finish(running["switch"], TIMEOUT_S["switch"])
+        switch, timing, switch_values = fit.switch_and_timing(logs["switch"])
+        farads = fit.mim_values(logs["switch"], sizes)
+        stages = fit.stages(caps, farads, amp, amp_values, interstage)
+        logs["stage"] = finish(running["stage"], TIMEOUT_S["stage"])
+        gm_settle, tau_block, fraction_block = fit.settling_gm(stages[1], fit.stage_block(logs["stage"]), timing)
+        for stage in stages:
+            stage.gm_settle = gm_settle
+
+        # the model: the staircase's levels, then the long record
+        zero = np.zeros(1)
+
+        def dc(level):
+            return lambda t: np.full(np.shape(t), level)
+
+        out = np.array([chain.chain(stages, dc(level), zero, vicm, switch, timing)[0] for level in levels])
+        gain_model = chain.line_gain(levels, out)
+        t = np.arange(SAMPLES) / FS
+        fin = CYCLES / SAMPLES * FS
+        amplitude = OUT_VPPD / 2 / gain_model
+
+        def sine(time):
+            return amplitude * np.sin(2 * math.pi * fin * time)
+
+        record = chain.chain(stages, sine, t, vicm, switch, timing)
+        thd = chain.thd_db(record - record.mean(), CYCLES)
+        rng = np.random.default_rng(int(env["SIGNOFF_SEED"]))
+        noisy = chain.chain(stages, sine, t, vicm, switch, timing, rng=rng, temp_k=temp_k)
+        snr = chain.snr_db(noisy - noisy.mean(), CYCLES)
+        vn_in = float(np.std(noisy - record)) / gain_model
+        out_vppd = 2 * math.sqrt(chain.spectrum_power(record)[CYCLES] * 2)
+
+        logs["staircase"] = finish(running["staircase"], TIMEOUT_S["staircase"])
+        gain_tr, n_levels, n_reads = transistor_gain(os.path.join(work, "staircase.dat"))
+    finally:
+        for process in running.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+    figure = held.figure
+    figure("thd_dbc", thd)
+    figure("gain_err_pct", 100 * abs(gain_model / gain_tr - 1))
+    figure("gain_model_vv", gain_model)
+    figure("gain_tr_vv", gain_tr)
+    figure("snr_db", snr)
+    figure("vn_in_uvrms", 1e6 * vn_in)
+    figure("out_vppd", out_vppd)
+    figure("fin_hz", fin)
+    figure("tr_levels", n_levels)
+    figure("tr_reads", n_reads)
+    figure("opamp_a0", amp_values["a0_dc"])
+    figure("opamp_a0_ac", amp_values["a0_ac"])
+    figure("opamp_a_min_300mv", float(np.min(amp.gain_at(np.linspace(-0.15, 0.15, 31)))))
+    figure("opamp_hysteresis_mv", amp_values["hysteresis_mv"])
+    figure("opamp_cin_ff", 1e15 * amp_values["cin"])
+    figure("opamp_cff_ff", 1e15 * amp_values["cff"])
+    figure("opamp_gm_us", 1e6 * amp.gm)
+    figure("gm_settle_us", 1e6 * gm_settle)
+    figure("block_tau_ns", 1e9 * tau_block)
+    figure("block_settled_min", float(fraction_block.min()))
+    figure("block_settled_max", float(fraction_block.max()))
+    figure("opamp_noise_nv_rthz", 1e9 * math.sqrt(amp.noise_density))
+    figure("t_amplify_ns", 1e9 * timing.t_amplify)
+    figure("ron_min_kohm", 1e-3 * float(switch.r_on.min()))
+    figure("ron_max_kohm", 1e-3 * float(switch.r_on.max()))
+    for k, stage in enumerate(stages, start=1):
+        tau, _ = chain.loop_time_constant(stage)
+        static, az = chain.settled_output(stage, np.array([1e-3, -1e-3]))
+        figure(f"s{k}_cs_ff", 1e15 * stage.cs)
+        figure(f"s{k}_cf_ff", 1e15 * stage.cf)
+        figure(f"s{k}_cp_ff", 1e15 * stage.cp)
+        figure(f"s{k}_beta", stage.beta)
+        figure(f"s{k}_tau_ns", 1e9 * tau)
+        figure(f"s{k}_tau_ac_ns", 1e9 * chain.loop_time_constant(stage, small_signal=True)[0])
+        figure(f"s{k}_load_ff", 1e15 * stage.c_load)
+        figure(f"s{k}_static_vv", float(static[0] - static[1]) / 2e-3)
+        ends = chain.stage_output(stage, np.array([1e-3, -1e-3]), timing)
+        figure(f"s{k}_gain_vv", float(ends[0] - ends[1]) / 2e-3)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (FitInputError, held.MeasureError) as error:
+        sys.exit(f"error: {error}")

@@ -1,0 +1,113 @@
+"""The model's parameters, fitted from its block runs at the corner and from the netlists' capacitors."""
+import numpy as np
+
+from model import chain, decks, netlist
+from model.spice import FitInputError, figures, table
+
+OPAMP_FIGURES = ("vx_op", "vo_cm", "vo_dm_az", "cmc_op", "cin", "gm", "cff", "a0_ac", "co", "go",
+                 "noise_white", "noise_white_f", "noise_1k", "noise_1k_f", "imax")
+SWITCH_FIGURES = ("p1_on", "p2_on", "p1e_lead")
+MODULATOR_LOAD = 0.5e-12      # F a side: the modulator's sampling capacitor (the specification's load)
+
+
+def positive(values, names, where):
+    """Raise unless each named value is > 0 (a block run that gave a dead or garbled circuit)."""
+    for name in names:
+        if not values[name] > 0:
+            raise FitInputError(f"{where}: {name} = {values[name]:.4g}, not > 0")
+
+
+def opamp(log_text, up_path, down_path, where="opamp run"):
+    """The op-amp from its block run: DC transfer (up sweep), Gm, output load, largest current, noise;
+    and the figures that the stages and the report use."""
+    values = figures(log_text, OPAMP_FIGURES, where)
+    positive(values, ("gm", "co", "imax", "noise_white", "cin", "a0_ac"), where)
+    up = table(up_path, ("v-sweep", "vout"), min_rows=20)
+    down = table(down_path, ("v-sweep", "vout"), min_rows=20)
+    vid, vout = up["v-sweep"], up["vout"]
+    if np.any(np.diff(vid) <= 0):
+        raise FitInputError(f"{up_path}: the sweep does not rise")
+    back = np.interp(vid, down["v-sweep"][::-1], down["vout"][::-1])
+    values["hysteresis_mv"] = 1e3 * float(np.max(np.abs(back - vout)))
+    amp = chain.OpAmp(vid=vid, vout=vout, gm=values["gm"], c_out=values["co"], i_max=values["imax"],
+                      noise_density=values["noise_white"] ** 2)
+    values["a0_dc"] = float(amp.gain_at(np.array([0.0]))[0])
+    return amp, values
+
+
+def switch_and_timing(log_text, where="switch run"):
+    """The switch's R_on at each level, the phase windows, and the MIM unit capacitances (per size)."""
+    names = SWITCH_FIGURES + tuple(f"ron{k}" for k in range(len(decks.SWITCH_LEVELS)))
+    values = figures(log_text, names, where)
+    positive(values, names, where)
+    switch = chain.Switch(level=np.array(decks.SWITCH_LEVELS),
+                          r_on=np.array([values[f"ron{k}"] for k in range(len(decks.SWITCH_LEVELS))]))
+    timing = chain.Timing(t_amplify=min(values["p1_on"], values["p2_on"]),
+                          t_sample=values["p1_on"] - values["p1e_lead"])
+    return switch, timing, values
+
+
+def mim_values(log_text, sizes, where="switch run"):
+    """{(W, L): farads} of each MIM unit size at the corner."""
+    values = figures(log_text, tuple(f"cmim{k}" for k in range(len(sizes))), where)
+    positive(values, values.keys(), where)
+    return {size: values[f"cmim{k}"] for k, size in enumerate(sizes)}
+
+
+def mim_sum(units, farads):
+    """The capacitance of a list of MIM units."""
+    return sum(farads[(m.w_um, m.l_um)] * m.mult for m in units)
+
+
+def stages(caps, farads, amp, opamp_values, interstage, names=("stage1", "stage2", "stage3")):
+    """The three stages: Cs = its units + the plain capacitors to its bottom plate; Cf = its unit + the plain
+    capacitors to Cf's plate + the op-amp's Cff; Cp = the summing node's other plain capacitors + the op-amp's
+    input capacitance - Cff (Cff's share of Cin is counted in Cf). The load of stage k is the next stage's
+    Cs with its bottom-plate and the wires between (interstage[k]), or the modulator's capacitor."""
+    out = []
+    cff, cin = opamp_values["cff"], opamp_values["cin"]
+    for k, name in enumerate(names):
+        c = caps[name]
+        cs = mim_sum(c.cs, farads) + sum(c.plain_cs)
+        cf = mim_sum(c.cf, farads) + sum(c.plain_cf) + cff
+        cp = sum(c.plain_cp) + cin - cff
+        if k + 1 < len(names):
+            nxt = caps[names[k + 1]]
+            load = mim_sum(nxt.cs, farads) + sum(nxt.plain_cs) + sum(nxt.plain_bottom)
+        else:
+            load = MODULATOR_LOAD
+        load += sum(c.plain_out) + interstage[k]
+        if not (cs > 0 and cf > 0 and cp > 0):
+            raise FitInputError(f"{name}: Cs {cs:.4g}, Cf {cf:.4g}, Cp {cp:.4g} F: each must be > 0")
+        nominal = chain.ideal_gain(mim_sum(c.cs, farads), mim_sum(c.cf, farads))
+        out.append(chain.Stage(name=name, cs=cs, cf=cf, cp=cp, c_load=load, opamp=amp, nominal=nominal))
+    return out
+
+
+def stage_block(log_text, where="stage run"):
+    """(level, output at the end of the window, op-amp input there) of each level of the stage block."""
+    n = len(decks.STAGE_LEVELS)
+    names = tuple(f"{kind}{k}" for k in range(n) for kind in ("vo", "vg"))
+    values = figures(log_text, names, where)
+    return [(level, values[f"vo{k}"], values[f"vg{k}"]) for k, level in enumerate(decks.STAGE_LEVELS)]
+
+
+def settling_gm(stage, reads, timing, where="stage run"):
+    """The loop's effective Gm over the amplify window, from stage 2 on its real load: for each level the
+    part of the step left at the window's end against the settled value of the model, e = 1 - vo(T)/vo_inf,
+    gives tau = T / ln(1/e) and Gm = C_L,eff / (2 beta tau); the median over the levels."""
+    zero = [vo for level, vo, _ in reads if level == 0.0]
+    if len(zero) != 1:
+        raise FitInputError(f"{where}: no single zero level")
+    levels = np.array([level for level, _, _ in reads if level != 0.0])
+    measured = np.array([vo for level, vo, _ in reads if level != 0.0]) - zero[0]
+    final, _ = chain.settled_output(stage, levels)
+    final0, _ = chain.settled_output(stage, np.zeros(1))
+    fraction = measured / (final - final0[0])
+    if not np.all((fraction > 0.5) & (fraction < 1.0)):
+        raise FitInputError(f"{where}: stage 2 reached {', '.join(f'{x:.4f}' for x in fraction)} of the model's "
+                            f"settled output: outside (0.5, 1), no time constant fits")
+    taus = np.array([chain.settled_fraction_time_constant(x, timing.t_amplify) for x in fraction])
+    tau = float(np.median(taus))
+    gm = chain.effective_load(stage) / (2.0 * stage.beta * tau)
+    return gm, tau, fraction
