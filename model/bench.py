@@ -15,6 +15,7 @@ SAMPLES = 2 ** 14            # the THD record
 CYCLES = 33                  # input cycles in the record (odd, coprime with 2^14): fin = 33/16384 x 500 kHz
 FS = 500e3
 OUT_VPPD = 0.3               # the THD row's output level
+LEVEL_STEPS = 3              # rescalings of the input toward OUT_VPPD
 C_TRACK = 1.2e-12            # the switch run's load (stage 1's Cs); R_on is read at rest, so it hardly matters
 SKIP = 4                     # staircase reads left out for start-up, as measure/staircase.py does
 TOL = 1e-6
@@ -50,8 +51,9 @@ def transistor_gain(path):
     n_levels = len(np.unique(staircase.levels(vin, TOL)))
     if n_levels < staircase.MIN_LEVELS:
         raise FitInputError(f"{path}: {n_levels} input levels among the steady reads")
-    _, slope = staircase.line_fit(vin, out)
-    return slope, n_levels, len(vin)
+    offset, slope = staircase.line_fit(vin, out)
+    inl = staircase.inl(vin, out, staircase.levels(vin, TOL), offset, slope)
+    return slope, inl, n_levels, len(vin)
 
 
 def write(path, text):
@@ -106,8 +108,10 @@ def main():
         farads = fit.mim_values(logs["switch"], sizes)
         stages = fit.stages(caps, farads, amp, amp_values, interstage)
         logs["stage"] = finish(running["stage"], TIMEOUT_S["stage"])
-        gm_settle, tau_block, fraction_block = fit.settling_gm(stages[1], fit.stage_block(logs["stage"]), timing)
+        amp_insitu, gm_settle, tau_block, fraction_block, a_insitu, fit_residual = fit.insitu_opamp(
+            stages[1], fit.stage_block(logs["stage"]), amp, timing)
         for stage in stages:
+            stage.opamp = amp_insitu
             stage.gm_settle = gm_settle
 
         # the model: the staircase's levels, then the long record
@@ -118,6 +122,8 @@ def main():
 
         out = np.array([chain.chain(stages, dc(level), zero, vicm, switch, timing)[0] for level in levels])
         gain_model = chain.line_gain(levels, out)
+        offset_model, _ = staircase.line_fit(levels, out)
+        inl_model = staircase.inl(levels, out, np.arange(len(levels)), offset_model, gain_model)
         t = np.arange(SAMPLES) / FS
         fin = CYCLES / SAMPLES * FS
         amplitude = OUT_VPPD / 2 / gain_model
@@ -125,36 +131,52 @@ def main():
         def sine(time):
             return amplitude * np.sin(2 * math.pi * fin * time)
 
+        # the input level for 300 mVppd at the output's fundamental (the gain compresses): a few rescalings
+        for _ in range(LEVEL_STEPS):
+            record = chain.chain(stages, sine, t, vicm, switch, timing)
+            out_vppd = 2 * math.sqrt(chain.spectrum_power(record)[CYCLES] * 2)
+            amplitude *= OUT_VPPD / out_vppd
         record = chain.chain(stages, sine, t, vicm, switch, timing)
+        out_vppd = 2 * math.sqrt(chain.spectrum_power(record)[CYCLES] * 2)
         thd = chain.thd_db(record - record.mean(), CYCLES)
         rng = np.random.default_rng(int(env["SIGNOFF_SEED"]))
         noisy = chain.chain(stages, sine, t, vicm, switch, timing, rng=rng, temp_k=temp_k)
         snr = chain.snr_db(noisy - noisy.mean(), CYCLES)
         vn_in = float(np.std(noisy - record)) / gain_model
-        out_vppd = 2 * math.sqrt(chain.spectrum_power(record)[CYCLES] * 2)
 
         logs["staircase"] = finish(running["staircase"], TIMEOUT_S["staircase"])
-        gain_tr, n_levels, n_reads = transistor_gain(os.path.join(work, "staircase.dat"))
+        gain_tr, inl_tr, n_levels, n_reads = transistor_gain(os.path.join(work, "staircase.dat"))
     finally:
         for process in running.values():
             if process.poll() is None:
                 process.kill()
                 process.wait()
 
-    figure = held.figure
+    def figure(name, value):
+        if not math.isfinite(value):
+            raise FitInputError(f"{name} = {value}: not a finite figure")
+        held.figure(name, value)
+
     figure("thd_dbc", thd)
     figure("gain_err_pct", 100 * abs(gain_model / gain_tr - 1))
     figure("gain_model_vv", gain_model)
     figure("gain_tr_vv", gain_tr)
+    figure("inl_model_pct", 100 * inl_model / OUT_VPPD)
+    figure("inl_tr_pct", 100 * inl_tr / OUT_VPPD)
     figure("snr_db", snr)
     figure("vn_in_uvrms", 1e6 * vn_in)
     figure("out_vppd", out_vppd)
     figure("fin_hz", fin)
     figure("tr_levels", n_levels)
     figure("tr_reads", n_reads)
-    figure("opamp_a0", amp_values["a0_dc"])
+    figure("opamp_a0_dc", amp_values["a0_dc"])
     figure("opamp_a0_ac", amp_values["a0_ac"])
-    figure("opamp_a_min_300mv", float(np.min(amp.gain_at(np.linspace(-0.15, 0.15, 31)))))
+    figure("opamp_a_min_300mv_dc", float(np.min(amp.gain_at(np.linspace(-0.15, 0.15, 31)))))
+    figure("opamp_a0_insitu", float(amp_insitu.gain_at(np.zeros(1))[0]))
+    figure("opamp_a_min_300mv_insitu", float(np.min(amp_insitu.gain_at(np.linspace(-0.15, 0.15, 31)))))
+    figure("opamp_a_levels_min", float(np.min(a_insitu)))
+    figure("opamp_a_levels_max", float(np.max(a_insitu)))
+    figure("opamp_fit_residual_uv", 1e6 * fit_residual)
     figure("opamp_hysteresis_mv", amp_values["hysteresis_mv"])
     figure("opamp_cin_ff", 1e15 * amp_values["cin"])
     figure("opamp_cff_ff", 1e15 * amp_values["cff"])
@@ -170,6 +192,7 @@ def main():
     for k, stage in enumerate(stages, start=1):
         tau, _ = chain.loop_time_constant(stage)
         static, az = chain.settled_output(stage, np.array([1e-3, -1e-3]))
+        figure(f"s{k}_nominal_vv", stage.nominal)
         figure(f"s{k}_cs_ff", 1e15 * stage.cs)
         figure(f"s{k}_cf_ff", 1e15 * stage.cf)
         figure(f"s{k}_cp_ff", 1e15 * stage.cp)

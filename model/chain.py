@@ -12,8 +12,9 @@ BISECTIONS = 80
 
 @dataclass
 class OpAmp:
-    """The op-amp as the block runs saw it: its DC transfer vout(vid), Gm and output load a side, its
-    largest output current a side, its white input noise density (V^2/Hz, differential)."""
+    """The op-amp as the block runs saw it: its transfer vout(vid) (the DC sweep's, or the one fitted where
+    it works in stage 2), Gm and output load a side, its largest output current a side, and its white input
+    noise density (V^2/Hz, differential)."""
     vid: np.ndarray
     vout: np.ndarray
     gm: float
@@ -22,7 +23,7 @@ class OpAmp:
     noise_density: float
 
     def output(self, vid):
-        """vout = f(vid): the DC transfer, interpolated (held at its ends beyond the sweep)."""
+        """vout = f(vid): the transfer, interpolated (held at its ends beyond the table)."""
         return np.interp(vid, self.vid, self.vout)
 
     def gain_at(self, vout):
@@ -58,10 +59,9 @@ class Stage:
 
 @dataclass
 class Timing:
-    """The phases: the amplify window, the sampling window, and the period."""
+    """The phases: the amplify window and the sampling window (bottom plate: until p1e falls)."""
     t_amplify: float
     t_sample: float
-    period: float = 2e-6
 
 
 @dataclass

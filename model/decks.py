@@ -227,7 +227,7 @@ STAGE_START = 17.5e-6        # s at level 0 before the first step (start-up, as 
 STAGE_HOLD = 4e-6            # s a level: two periods
 
 STAGE = """* stage block: stage 2 in its phases with clkgen and bias, on ideal inputs, loaded by stage 3 sampling:
-* the settling of a stage on its real load, and its op-amp's input and output at the end of each amplify phase
+* its output over the end of each amplify phase (settling, and the op-amp's transfer as it works there)
 {includes}
 .include {stage2}
 .include {stage3}
@@ -248,19 +248,17 @@ cln o3n 0 0.5p
 * of the p1 after it and of the one after that
 vsp inp 0 pwl({pwl_p})
 vsn inn 0 pwl({pwl_n})
-.save v(ck) v(inp) v(inn) v(outp) v(outn) v(xs.gp) v(xs.gn)
+.save v(ck) v(inp) v(inn) v(outp) v(outn)
 .control
 set num_threads=1
 tran 5n {t_stop} 0 5n
 let vod = v(outp) - v(outn)
-let vid = v(xs.gn) - v(xs.gp)
 {reads}
 .endc
 .end
 """
 
 STAGE_READ = """meas tran vo{k} find vod at={t_read}
-meas tran vg{k} find vid at={t_read}
 meas tran vb{k} find vod at={t_before}
 meas tran vc{k} find vod at={t_mid}
 """

@@ -1,4 +1,6 @@
 """The model's parameters, fitted from its block runs at the corner and from the netlists' capacitors."""
+import math
+
 import numpy as np
 
 from model import chain, decks, netlist
@@ -85,29 +87,56 @@ def stages(caps, farads, amp, opamp_values, interstage, names=("stage1", "stage2
 
 
 def stage_block(log_text, where="stage run"):
-    """(level, output at the end of the window, op-amp input there) of each level of the stage block."""
+    """(level, output 300 ns and 150 ns before the window's end, output at its end) of each level of the
+    stage block, each less the zero level's output at the same instant."""
     n = len(decks.STAGE_LEVELS)
-    names = tuple(f"{kind}{k}" for k in range(n) for kind in ("vo", "vg"))
+    names = tuple(f"{kind}{k}" for k in range(n) for kind in ("vo", "vb", "vc"))
     values = figures(log_text, names, where)
-    return [(level, values[f"vo{k}"], values[f"vg{k}"]) for k, level in enumerate(decks.STAGE_LEVELS)]
+    if decks.STAGE_LEVELS[0] != 0.0:
+        raise FitInputError("the stage block's first level must be zero")
+    return [(level, values[f"vb{k}"] - values["vb0"], values[f"vc{k}"] - values["vc0"], values[f"vo{k}"] - values["vo0"])
+            for k, level in enumerate(decks.STAGE_LEVELS) if k]
 
 
-def settling_gm(stage, reads, timing, where="stage run"):
-    """The loop's effective Gm over the amplify window, from stage 2 on its real load: for each level the
-    part of the step left at the window's end against the settled value of the model, e = 1 - vo(T)/vo_inf,
-    gives tau = T / ln(1/e) and Gm = C_L,eff / (2 beta tau); the median over the levels."""
-    zero = [vo for level, vo, _ in reads if level == 0.0]
-    if len(zero) != 1:
-        raise FitInputError(f"{where}: no single zero level")
-    levels = np.array([level for level, _, _ in reads if level != 0.0])
-    measured = np.array([vo for level, vo, _ in reads if level != 0.0]) - zero[0]
-    final, _ = chain.settled_output(stage, levels)
-    final0, _ = chain.settled_output(stage, np.zeros(1))
-    fraction = measured / (final - final0[0])
+def settled_value(v_early, v_mid, v_end, where="stage run"):
+    """The value an exponential tail tends to, from three equally spaced points (Aitken):
+    q = (v3 - v2)/(v2 - v1), v_inf = v3 + (v3 - v2) q / (1 - q); q must lie in (0, 1)."""
+    q = (v_end - v_mid) / (v_mid - v_early) if v_mid != v_early else math.nan
+    if not 0.0 < q < 1.0:
+        raise FitInputError(f"{where}: the output's tail ({v_early:.6g}, {v_mid:.6g}, {v_end:.6g} V) is not a "
+                            f"decaying exponential (ratio {q:.3g})")
+    return v_end + (v_end - v_mid) * q / (1.0 - q)
+
+
+INSITU_DEGREE = 5            # vid(vo), a polynomial through the stage block's settled points
+
+
+def insitu_opamp(stage, reads, amp_dc, timing, where="stage run"):
+    """The op-amp as it works in stage 2 on its real load. Each level's settled output vo_inf (from the tail
+    of the window) gives the op-amp's input by charge, vid = (Cs vs - Cf vo_inf) / (Cs + Cf + Cp): points of
+    its transfer at several output levels, through which vid(vo) is fitted. The part of each step left at
+    the window's end, e = 1 - vo(T)/vo_inf, gives tau = T / ln(1/e) and the loop's effective
+    Gm = C_L,eff / (2 beta tau), the median over the levels."""
+    levels = np.array([level for level, _, _, _ in reads])
+    final = np.array([settled_value(b, c, o, f"{where}, level {level * 1e3:g} mV") for level, b, c, o in reads])
+    ends = np.array([o for _, _, _, o in reads])
+    vid = (stage.cs * levels - stage.cf * final) / stage.c_sum
+    fraction = ends / final
     if not np.all((fraction > 0.5) & (fraction < 1.0)):
-        raise FitInputError(f"{where}: stage 2 reached {', '.join(f'{x:.4f}' for x in fraction)} of the model's "
-                            f"settled output: outside (0.5, 1), no time constant fits")
+        raise FitInputError(f"{where}: the window's end reached {', '.join(f'{x:.4f}' for x in fraction)} of the "
+                            f"settled output: outside (0.5, 1)")
     taus = np.array([chain.settled_fraction_time_constant(x, timing.t_amplify) for x in fraction])
     tau = float(np.median(taus))
     gm = chain.effective_load(stage) / (2.0 * stage.beta * tau)
-    return gm, tau, fraction
+    vo_points = np.concatenate([[0.0], final])
+    vid_points = np.concatenate([[0.0], vid])
+    coefficients = np.polyfit(vo_points, vid_points, INSITU_DEGREE)
+    reach = 1.25 * np.max(np.abs(vo_points))
+    vo_grid = np.linspace(-reach, reach, 4001)
+    vid_grid = np.polyval(coefficients, vo_grid)
+    if np.any(np.diff(vid_grid) <= 0):
+        raise FitInputError(f"{where}: the op-amp's fitted transfer is not monotonic over +-{reach:.3g} V")
+    amp = chain.OpAmp(vid=vid_grid, vout=vo_grid, gm=amp_dc.gm, c_out=amp_dc.c_out, i_max=amp_dc.i_max,
+                      noise_density=amp_dc.noise_density)
+    gain_points = final / vid
+    return amp, gm, tau, fraction, gain_points, float(np.max(np.abs(np.polyval(coefficients, final) - vid)))

@@ -139,25 +139,65 @@ def test_switch_lag_is_level_dependent():
     assert v[0] == pytest.approx(1e-3 - 1e3 * 6e-9, rel=1e-3)
 
 
-def test_settling_fit_recovers_a_known_time_constant():
-    amp = linear_opamp(100.0, span=0.5, gm=50e-6, c_out=100e-15)
-    s = stage(5, 1, 2, amp, c_load=500e-15)
+def exponential_reads(s, tau_tail, fraction_end, a=100.0):
+    """Stage-block reads of a stage whose settled outputs follow a linear op-amp of gain a, ending the window at
+    fraction_end of each and approaching it with the time constant tau_tail over the last 300 ns."""
+    levels = np.array([level for level in decks.STAGE_LEVELS if level != 0.0])
+    final = levels * (s.cs / s.cf) / (1 + 1 / (a * s.beta))
+    reads = []
+    for level, v in zip(levels, final):
+        error_end = (1 - fraction_end) * v
+        reads.append((level, v - error_end * math.exp(300e-9 / tau_tail), v - error_end * math.exp(150e-9 / tau_tail),
+                      v - error_end))
+    return reads, final
+
+
+def test_settled_value_of_an_exponential_tail():
+    v = [1.0 - 0.1 * math.exp(-t / 100e-9) for t in (0.0, 150e-9, 300e-9)]
+    assert fit.settled_value(*v) == pytest.approx(1.0, rel=1e-12)
+    v = [-2.0 + 0.3 * math.exp(-t / 40e-9) for t in (0.0, 150e-9, 300e-9)]
+    assert fit.settled_value(*v) == pytest.approx(-2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("v", [(1.0, 0.9, 0.95), (1.0, 1.1, 1.3), (1.0, 1.0, 1.0)])
+def test_a_tail_that_is_not_a_decaying_exponential_is_refused(v):
+    with pytest.raises(FitInputError):
+        fit.settled_value(*v)
+
+
+def test_insitu_fit_recovers_gain_and_time_constant():
+    amp_dc = linear_opamp(125.0, span=0.5, gm=50e-6, c_out=100e-15)
+    s = stage(5, 1, 2, amp_dc, c_load=500e-15)
     tau = 250e-9
     fraction = 1 - math.exp(-TIMING.t_amplify / tau)
-    final, _ = chain.settled_output(s, np.array(decks.STAGE_LEVELS))
-    reads = [(level, fraction * v, 0.0) for level, v in zip(decks.STAGE_LEVELS, final)]
-    gm, fitted_tau, _ = fit.settling_gm(s, reads, TIMING)
+    reads, final = exponential_reads(s, 150e-9, fraction, a=100.0)
+    amp, gm, fitted_tau, fractions, gains, residual = fit.insitu_opamp(s, reads, amp_dc, TIMING)
+    assert gains == pytest.approx(np.full(len(final), 100.0), rel=1e-9)
+    assert amp.gain_at(np.array([0.0, 0.1]))[0] == pytest.approx(100.0, rel=1e-6)
     assert fitted_tau == pytest.approx(tau, rel=1e-9)
     assert gm == pytest.approx(chain.effective_load(s) / (2 * s.beta * tau), rel=1e-9)
+    # the stage of the model then ends each level where the block did
+    s.opamp, s.gm_settle = amp, gm
+    ends = chain.stage_output(s, np.array([0.016, -0.032]), TIMING)
+    assert ends == pytest.approx(fraction * final[[2, 7]], rel=1e-6)
 
 
-def test_settling_fit_refuses_an_output_beyond_the_model():
-    amp = linear_opamp(100.0, span=0.5)
-    s = stage(5, 1, 2, amp)
-    final, _ = chain.settled_output(s, np.array(decks.STAGE_LEVELS))
-    reads = [(level, 1.01 * v, 0.0) for level, v in zip(decks.STAGE_LEVELS, final)]
+def test_insitu_fit_refuses_an_end_beyond_the_settled_value():
+    amp_dc = linear_opamp(125.0, span=0.5)
+    s = stage(5, 1, 2, amp_dc)
+    reads, _ = exponential_reads(s, 150e-9, 0.99)
+    reads = [(level, b, c, 1.5 * o) for level, b, c, o in reads]
     with pytest.raises(FitInputError):
-        fit.settling_gm(s, reads, TIMING)
+        fit.insitu_opamp(s, reads, amp_dc, TIMING)
+
+
+def test_stage_block_reads_need_every_level():
+    lines = [f"{kind}{k} = {0.001 * k}" for k in range(len(decks.STAGE_LEVELS)) for kind in ("vo", "vb", "vc")]
+    reads = fit.stage_block("\n".join(lines))
+    assert len(reads) == len(decks.STAGE_LEVELS) - 1
+    assert reads[0][3] == pytest.approx(0.001)
+    with pytest.raises(FitInputError):
+        fit.stage_block("\n".join(lines[:-1]))
 
 
 @pytest.mark.parametrize("p1, p2", [(985e-9, 990e-9), (990e-9, 985e-9)])
