@@ -20,6 +20,7 @@ C_TRACK = 1.2e-12            # the switch run's load (stage 1's Cs); R_on is rea
 SKIP = 4                     # staircase reads left out for start-up, as measure/staircase.py does
 TOL = 1e-6
 TIMEOUT_S = {"opamp": 300, "switch": 300, "stage": 900, "staircase": 1500}
+BLOCKS = (1, 2)              # the stages (0-based) run as blocks on their real loads
 
 
 def environment():
@@ -94,25 +95,31 @@ def main():
     running = {name: start(deck, work, name) for name, deck in runs.items()}
     logs = {}
     try:
-        # the op-amp first: the stage block's inputs sit at its output level
+        # the op-amp and the switch run first: the stage blocks' inputs sit at the op-amp's output level, and
+        # their levels follow the stages' Cs/Cf
         logs["opamp"] = finish(running["opamp"], TIMEOUT_S["opamp"])
         amp, amp_values = fit.opamp(logs["opamp"], os.path.join(work, "opamp_up.dat"),
                                     os.path.join(work, "opamp_down.dat"))
-        stage_deck = write(os.path.join(work, "stage.sp"),
-                           decks.stage_deck(blocks, interstage[1], amp_values["vo_cm"]))
-        running["stage"] = start(stage_deck, work, "stage")
-
-        # the fit
         logs["switch"] = finish(running["switch"], TIMEOUT_S["switch"])
         switch, timing, switch_values = fit.switch_and_timing(logs["switch"])
         farads = fit.mim_values(logs["switch"], sizes)
         stages = fit.stages(caps, farads, amp, amp_values, interstage)
-        logs["stage"] = finish(running["stage"], TIMEOUT_S["stage"])
-        amp_insitu, gm_settle, tau_block, fraction_block, a_insitu, fit_residual = fit.insitu_opamp(
-            stages[1], fit.stage_block(logs["stage"]), amp, timing)
-        for stage in stages:
-            stage.opamp = amp_insitu
-            stage.gm_settle = gm_settle
+        for k in BLOCKS:
+            deck = write(os.path.join(work, f"stage{k + 1}.sp"),
+                         decks.stage_deck(f"stage{k + 1}", blocks, interstage[k], amp_values["vo_cm"], stages[k].nominal))
+            running[f"stage{k + 1}"] = start(deck, work, f"stage{k + 1}")
+
+        # the op-amp as it works in stages 2 and 3 on their loads; stage 1, which drives a sampling stage as
+        # stage 2 does, takes stage 2's
+        insitu = {}
+        for k in BLOCKS:
+            name = f"stage{k + 1}"
+            logs[name] = finish(running[name], TIMEOUT_S["stage"])
+            levels_k = decks.stage_levels(stages[k].nominal)
+            insitu[k] = fit.insitu_opamp(stages[k], fit.stage_block(logs[name], levels_k, f"{name} run"), amp, timing,
+                                         f"{name} run")
+        for k, stage in enumerate(stages):
+            stage.opamp, stage.gm_settle = insitu[max(k, BLOCKS[0])][:2]
 
         # the model: the staircase's levels, then the long record
         zero = np.zeros(1)
@@ -172,19 +179,20 @@ def main():
     figure("opamp_a0_dc", amp_values["a0_dc"])
     figure("opamp_a0_ac", amp_values["a0_ac"])
     figure("opamp_a_min_300mv_dc", float(np.min(amp.gain_at(np.linspace(-0.15, 0.15, 31)))))
-    figure("opamp_a0_insitu", float(amp_insitu.gain_at(np.zeros(1))[0]))
-    figure("opamp_a_min_300mv_insitu", float(np.min(amp_insitu.gain_at(np.linspace(-0.15, 0.15, 31)))))
-    figure("opamp_a_levels_min", float(np.min(a_insitu)))
-    figure("opamp_a_levels_max", float(np.max(a_insitu)))
-    figure("opamp_fit_residual_uv", 1e6 * fit_residual)
+    for k in BLOCKS:
+        amp_k, gm_k, tau_k, fraction_k, a_k, residual_k = insitu[k]
+        figure(f"s{k + 1}_a0_insitu", float(amp_k.gain_at(np.zeros(1))[0]))
+        figure(f"s{k + 1}_a_min_300mv_insitu", float(np.min(amp_k.gain_at(np.linspace(-0.15, 0.15, 31)))))
+        figure(f"s{k + 1}_a_levels_min", float(np.min(a_k)))
+        figure(f"s{k + 1}_a_levels_max", float(np.max(a_k)))
+        figure(f"s{k + 1}_fit_residual_uv", 1e6 * residual_k)
+        figure(f"s{k + 1}_gm_settle_us", 1e6 * gm_k)
+        figure(f"s{k + 1}_block_tau_ns", 1e9 * tau_k)
+        figure(f"s{k + 1}_block_settled_min", float(fraction_k.min()))
     figure("opamp_hysteresis_mv", amp_values["hysteresis_mv"])
     figure("opamp_cin_ff", 1e15 * amp_values["cin"])
     figure("opamp_cff_ff", 1e15 * amp_values["cff"])
     figure("opamp_gm_us", 1e6 * amp.gm)
-    figure("gm_settle_us", 1e6 * gm_settle)
-    figure("block_tau_ns", 1e9 * tau_block)
-    figure("block_settled_min", float(fraction_block.min()))
-    figure("block_settled_max", float(fraction_block.max()))
     figure("opamp_noise_nv_rthz", 1e9 * math.sqrt(amp.noise_density))
     figure("t_amplify_ns", 1e9 * timing.t_amplify)
     figure("ron_min_kohm", 1e-3 * float(switch.r_on.min()))

@@ -222,30 +222,39 @@ def staircase_deck(includes, staircase_text):
     return "".join(out)
 
 
-STAGE_LEVELS = (0.0, 8e-3, -8e-3, 16e-3, -16e-3, 24e-3, -24e-3, 32e-3, -32e-3, 40e-3, -40e-3)   # V, differential
-STAGE_START = 17.5e-6        # s at level 0 before the first step (start-up, as the staircase)
+OUT_LEVELS = (0.0, 0.04, -0.04, 0.08, -0.08, 0.12, -0.12, 0.16, -0.16, 0.2, -0.2)   # V, the output aimed at
 STAGE_HOLD = 4e-6            # s a level: two periods
+# each block's stage and wiring as in colamp, and its first step: 0.5 us into an amplify phase, after a
+# start-up as long as the staircase's
+STAGE_WIRING = {
+    "stage2": dict(start=17.5e-6, phases="p2 p2b p2e p2eb p1 p1b", samples="p2 (ck low)", amplifies="p1 (ck high)",
+                   load="""* its load: stage 3 sampling, colamp's wires between them, the modulator's 0.5 pF on stage 3
+xs3 outp outn o3p o3n p1 p1b p1e p1eb p2 p2b vbp vdd 0 stage3
+cwp outp 0 {c_wire}
+cwn outn 0 {c_wire}
+clp o3p 0 0.5p
+cln o3n 0 0.5p"""),
+    "stage3": dict(start=18.5e-6, phases="p1 p1b p1e p1eb p2 p2b", samples="p1 (ck high)", amplifies="p2 (ck low)",
+                   load="""* its load: the modulator's sampling input (the specification's load, as the benches hold it)
+xload outp outn heldp heldn ck vdd 0 modload"""),
+}
 
-STAGE = """* stage block: stage 2 in its phases with clkgen and bias, on ideal inputs, loaded by stage 3 sampling:
-* its output over the end of each amplify phase (settling, and the op-amp's transfer as it works there)
+STAGE = """* stage block: {stage} in its phases with clkgen and bias, on ideal inputs, on its real load: its output
+* over the end of each amplify phase (settling, and the op-amp's transfer as it works there)
 {includes}
 .include {stage2}
 .include {stage3}
 .include {clocks}
+.include {modload}
 vdd vdd 0 {{vdd}}
 xck ck ckb 0 clksrc
 xclk ck ckb p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
 xbias vbp vdd 0 bias
-* as in colamp: stage 2 samples in p2 (ck low) and amplifies in p1 (ck high)
-xs inp inn outp outn p2 p2b p2e p2eb p1 p1b vbp vdd 0 stage2
-xs3 outp outn o3p o3n p1 p1b p1e p1eb p2 p2b vbp vdd 0 stage3
-* colamp's wire loads between stages 2 and 3, and stage 3's load (the modulator's 0.5 pF)
-cwp outp 0 {c_wire}
-cwn outn 0 {c_wire}
-clp o3p 0 0.5p
-cln o3n 0 0.5p
-* levels step 0.5 us into an amplify phase (ck rise + 0.5 us), are sampled in the next p2 and read at the end
-* of the p1 after it and of the one after that
+* as in colamp: {stage} samples in {samples} and amplifies in {amplifies}
+xs inp inn outp outn {phases} vbp vdd 0 {stage}
+{load}
+* levels step 0.5 us into an amplify phase, are sampled in the next sampling phase and read at the end of
+* the amplify phase after it and of the one after that
 vsp inp 0 pwl({pwl_p})
 vsn inn 0 pwl({pwl_n})
 .save v(ck) v(inp) v(inn) v(outp) v(outn)
@@ -264,30 +273,39 @@ meas tran vc{k} find vod at={t_mid}
 """
 
 
-def stage_reads():
-    """(level, read instant) of the stage block: the end (ck fall - 3 ns) of the second amplify phase on
-    each level's sample; ck rises at odd us and falls at even us, a level steps at a rise + 0.5 us."""
-    out = []
-    for k, level in enumerate(STAGE_LEVELS):
-        t_step = STAGE_START + k * STAGE_HOLD
-        out.append((level, t_step + STAGE_HOLD + 0.5e-6 - 3e-9))
-    return out
+def stage_levels(nominal):
+    """The block's input levels: the output levels aimed at over the stage's nominal gain."""
+    return tuple(level / nominal for level in OUT_LEVELS)
 
 
-def stage_deck(includes, c_wire, vcm):
-    """The stage block deck: `vcm` is the inputs' common mode (the op-amp output level of the stage before)."""
+def stage_reads(stage):
+    """The read instants of the stage block: the end (3 ns before the ck edge that ends it) of the second
+    amplify phase on each level's sample."""
+    start = STAGE_WIRING[stage]["start"]
+    return [start + k * STAGE_HOLD + STAGE_HOLD + 0.5e-6 - 3e-9 for k in range(len(OUT_LEVELS))]
+
+
+def stage_deck(stage, includes, c_wire, vcm, nominal):
+    """The stage block deck of `stage`: `vcm` is its inputs' common mode (the op-amp output level of the
+    stage before), `nominal` its Cs/Cf."""
+    wiring = STAGE_WIRING[stage]
+    levels = stage_levels(nominal)
     times, p, n = [0.0], [vcm], [vcm]
-    for k, level in enumerate(STAGE_LEVELS):
-        t_step = STAGE_START + k * STAGE_HOLD
+    for k, level in enumerate(levels):
+        t_step = wiring["start"] + k * STAGE_HOLD
         times += [t_step, t_step + 1e-9]
-        previous = STAGE_LEVELS[k - 1] if k else 0.0
+        previous = levels[k - 1] if k else 0.0
         p += [vcm + previous / 2, vcm + level / 2]
         n += [vcm - previous / 2, vcm - level / 2]
     pwl_p = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, p))
     pwl_n = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, n))
     reads = "".join(STAGE_READ.format(k=k, t_read=f"{t:.6g}", t_before=f"{t - 300e-9:.6g}", t_mid=f"{t - 150e-9:.6g}")
-                    for k, (_, t) in enumerate(stage_reads()))
-    t_stop = STAGE_START + len(STAGE_LEVELS) * STAGE_HOLD + 0.6e-6
-    return STAGE.format(includes=header(includes), clocks=os.path.join(ROOT, "benches", "lib", "clocks.spice"),
+                    for k, t in enumerate(stage_reads(stage)))
+    t_stop = stage_reads(stage)[-1] + 0.1e-6
+    lib = os.path.join(ROOT, "benches", "lib")
+    return STAGE.format(stage=stage, includes=header(includes), clocks=os.path.join(lib, "clocks.spice"),
+                        modload=os.path.join(lib, "modload.spice"),
                         stage2=os.path.join(ROOT, "spice", "stage2.spice"), stage3=os.path.join(ROOT, "spice", "stage3.spice"),
-                        c_wire=f"{c_wire:.4g}", pwl_p=pwl_p, pwl_n=pwl_n, reads=reads, t_stop=f"{t_stop:.6g}")
+                        samples=wiring["samples"], amplifies=wiring["amplifies"], phases=wiring["phases"],
+                        load=wiring["load"].format(c_wire=f"{c_wire:.4g}"), pwl_p=pwl_p, pwl_n=pwl_n, reads=reads,
+                        t_stop=f"{t_stop:.6g}")

@@ -86,16 +86,15 @@ def stages(caps, farads, amp, opamp_values, interstage, names=("stage1", "stage2
     return out
 
 
-def stage_block(log_text, where="stage run"):
-    """(level, output 300 ns and 150 ns before the window's end, output at its end) of each level of the
+def stage_block(log_text, levels, where="stage run"):
+    """(level, output 300 ns and 150 ns before the window's end, output at its end) of each level of a
     stage block, each less the zero level's output at the same instant."""
-    n = len(decks.STAGE_LEVELS)
-    names = tuple(f"{kind}{k}" for k in range(n) for kind in ("vo", "vb", "vc"))
+    names = tuple(f"{kind}{k}" for k in range(len(levels)) for kind in ("vo", "vb", "vc"))
     values = figures(log_text, names, where)
-    if decks.STAGE_LEVELS[0] != 0.0:
-        raise FitInputError("the stage block's first level must be zero")
+    if levels[0] != 0.0:
+        raise FitInputError("a stage block's first level must be zero")
     return [(level, values[f"vb{k}"] - values["vb0"], values[f"vc{k}"] - values["vc0"], values[f"vo{k}"] - values["vo0"])
-            for k, level in enumerate(decks.STAGE_LEVELS) if k]
+            for k, level in enumerate(levels) if k]
 
 
 def settled_value(v_early, v_mid, v_end, where="stage run"):
@@ -112,7 +111,7 @@ INSITU_DEGREE = 5            # vid(vo), a polynomial through the stage block's s
 
 
 def insitu_opamp(stage, reads, amp_dc, timing, where="stage run"):
-    """The op-amp as it works in stage 2 on its real load. Each level's settled output vo_inf (from the tail
+    """The op-amp as it works in a stage on its real load. Each level's settled output vo_inf (from the tail
     of the window) gives the op-amp's input by charge, vid = (Cs vs - Cf vo_inf) / (Cs + Cf + Cp): points of
     its transfer at several output levels, through which vid(vo) is fitted. The part of each step left at
     the window's end, e = 1 - vo(T)/vo_inf, gives tau = T / ln(1/e) and the loop's effective

@@ -142,7 +142,7 @@ def test_switch_lag_is_level_dependent():
 def exponential_reads(s, tau_tail, fraction_end, a=100.0):
     """Stage-block reads of a stage whose settled outputs follow a linear op-amp of gain a, ending the window at
     fraction_end of each and approaching it with the time constant tau_tail over the last 300 ns."""
-    levels = np.array([level for level in decks.STAGE_LEVELS if level != 0.0])
+    levels = np.array([level for level in decks.stage_levels(s.cs / s.cf) if level != 0.0])
     final = levels * (s.cs / s.cf) / (1 + 1 / (a * s.beta))
     reads = []
     for level, v in zip(levels, final):
@@ -178,7 +178,8 @@ def test_insitu_fit_recovers_gain_and_time_constant():
     assert gm == pytest.approx(chain.effective_load(s) / (2 * s.beta * tau), rel=1e-9)
     # the stage of the model then ends each level where the block did
     s.opamp, s.gm_settle = amp, gm
-    ends = chain.stage_output(s, np.array([0.016, -0.032]), TIMING)
+    levels = [level for level in decks.stage_levels(5.0) if level != 0.0]
+    ends = chain.stage_output(s, np.array([levels[2], levels[7]]), TIMING)
     assert ends == pytest.approx(fraction * final[[2, 7]], rel=1e-6)
 
 
@@ -192,12 +193,23 @@ def test_insitu_fit_refuses_an_end_beyond_the_settled_value():
 
 
 def test_stage_block_reads_need_every_level():
-    lines = [f"{kind}{k} = {0.001 * k}" for k in range(len(decks.STAGE_LEVELS)) for kind in ("vo", "vb", "vc")]
-    reads = fit.stage_block("\n".join(lines))
-    assert len(reads) == len(decks.STAGE_LEVELS) - 1
+    levels = decks.stage_levels(4.0)
+    lines = [f"{kind}{k} = {0.001 * k}" for k in range(len(levels)) for kind in ("vo", "vb", "vc")]
+    reads = fit.stage_block("\n".join(lines), levels)
+    assert len(reads) == len(levels) - 1
+    assert reads[0][0] == pytest.approx(0.01)
     assert reads[0][3] == pytest.approx(0.001)
     with pytest.raises(FitInputError):
-        fit.stage_block("\n".join(lines[:-1]))
+        fit.stage_block("\n".join(lines[:-1]), levels)
+
+
+@pytest.mark.parametrize("stage_name", ["stage2", "stage3"])
+def test_stage_block_reads_end_its_amplify_phases(stage_name):
+    # ck rises at odd us and falls at even us; stage 2 amplifies while ck is high, stage 3 while it is low
+    edge = {"stage2": 0, "stage3": 1}[stage_name]
+    for t in decks.stage_reads(stage_name):
+        us = round((t + 3e-9) * 1e6)
+        assert abs((t + 3e-9) * 1e6 - us) < 1e-6 and us % 2 == edge
 
 
 @pytest.mark.parametrize("p1, p2", [(985e-9, 990e-9), (990e-9, 985e-9)])
