@@ -41,12 +41,18 @@ plots: netlists benchlib
 	signoff sim signoff/colamp.toml function --corner typ --out build/signoff/plots_fn
 	signoff sim signoff/colamp.toml staircase --corner typ --out build/signoff/plots_st
 	signoff sim signoff/colamp.toml settling --corner typ --out build/signoff/plots_se
-	$(PYTHON) doc/plots.py build/signoff/plots_fn/spec/function/typ build/signoff/plots_st/spec/staircase/typ build/signoff/plots_se/spec/settling/typ
+	signoff sim signoff/colamp.toml model --corner typ --out build/signoff/plots_mo
+	$(PYTHON) doc/plots.py build/signoff/plots_fn/spec/function/typ build/signoff/plots_st/spec/staircase/typ build/signoff/plots_se/spec/settling/typ build/signoff/plots_mo/spec/model/typ
 
 # short benches at the crossings into doc/crossings.md, outside CI (BENCHES="clkgen reader" for some)
 .PHONY: crossings
 crossings: netlists benchlib
 	$(PYTHON) benches/crossings.py $(BENCHES)
+
+# the results tables of README.md and doc/datasheet.md from the last `make signoff`
+.PHONY: results
+results:
+	$(PYTHON) doc/results.py
 
 # the error-and-noise model's bench at one corner (make model CORNER=slow)
 .PHONY: model

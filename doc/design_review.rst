@@ -4,7 +4,7 @@ Design review
 Each row is a concrete case in which the plan, or a circuit built to it, fails: worked through at
 its worst corner with real loads and parasitics. R1 to R10 and P1, P2 were found in the plan before
 design work. R11 to R20 come from the single-stage op-amp, as built and measured, and from the plan of the
-two-stage op-amp meant to replace it; R21 from building that op-amp; R22 from the drawn stage 1.
+two-stage op-amp meant to replace it; R21 from building that op-amp; R22 and R23 from the drawn stage 1.
 
 Severity is high when a binding row fails, or passes falsely, at some corner; medium when the case
 leaves a row at the edge of its limit; low when it only erodes a margin. The last column names the
@@ -216,7 +216,19 @@ fix does not meet its limit yet stands in ``signoff/pending``.
        saw the right difference.
      - medium
      - A vdd track beside the other input mirrors vbp's (layout/stage1.tcl): 70.5 and 68.7 fF,
-       0.25 mV.
+       0.25 mV; with R23's reordering 69.8 and 69.9 fF, 0.34 mV.
      - startup (difference at every amplify end); stage1_gain
      - startup 12 us at typ (signoff sim, extracted stage 1); stage1_gain 4.872 to 5.116 V/V
        (signoff/stage1.toml); doc/design-notes.md 37
+   * - R23
+     - On the drawn stage 1, cmc (which moves as the common-mode loop settles) had 31.7 fF to outn
+       against 1.1 fF to outp and 5.13 fF to gp against 3.66 fF to gn: over a tenfold-stretched
+       amplify phase the held difference drifted 1.27 mV at slow, settle_s1 8.60 % at slow and
+       4.85 % at fast.
+     - high
+     - cmc's bus line at the far edge, vss's next to the op-amp, vss's jumper beside inn's, cmc's
+       jumper in the cmfb away from outn's: 8.0 and 1.1 fF, 3.69 and 4.21 fF; settle_s1 4.42 % at
+       slow. Open: a fraction of a fF still drifts the stage (settle_s1 in signoff/pending).
+     - settling (settle_s1 at slow and fast)
+     - Scratch runs of the settling bench's deck at slow, extracted (doc/design-notes.md 38); the
+       sign-off run's figures stand in signoff/pending

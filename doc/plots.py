@@ -1,4 +1,4 @@
-"""The datasheet's plots from a function, a staircase and a settling run (make plots)."""
+"""The datasheet's plots from a function, a staircase, a settling and a model run (make plots)."""
 import os
 import re
 import sys
@@ -10,6 +10,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import function, held, staircase  # noqa: E402
+from model import chain  # noqa: E402
 
 DOC_DIR = os.path.dirname(os.path.abspath(__file__))
 
@@ -90,9 +91,32 @@ def plot_settling(folder, corner="typ"):
     fig.savefig(os.path.join(DOC_DIR, f"settling_{corner}.png"))
 
 
+def plot_spectrum(folder, corner="typ", cycles=33, fs=500e3):
+    data = np.loadtxt(os.path.join(folder, "model_record.dat"), skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 2 ** 14:
+        raise ValueError(f"{folder}/model_record.dat: expected 2^14 rows of time, record, noisy")
+    fig, ax = plt.subplots(figsize=(6.4, 3.2), dpi=80)
+    for column, label, colour in ((2, "noise on", "0.7"), (1, "noise off", "C0")):
+        record = data[:, column] - data[:, column].mean()
+        power = chain.spectrum_power(record)
+        freq = np.arange(len(power)) * fs / len(record)
+        ax.plot(freq[1:] / 1e3, 10 * np.log10(power[1:] / power[cycles] + 1e-30), lw=0.6, color=colour,
+                label=f"{label}: THD {chain.thd_db(record, cycles):.1f} dBc" if column == 1 else label)
+    ax.set_xscale("log")
+    ax.set_ylim(-160, 5)
+    ax.set_xlabel("frequency (kHz)")
+    ax.set_ylabel("dBc")
+    ax.set_title(f"model bench, {corner}: 300 mVppd out at {cycles / 2 ** 14 * fs:.0f} Hz, 2^14 samples", fontsize=10)
+    ax.legend(fontsize=8, loc="upper right")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(DOC_DIR, f"model_spectrum_{corner}.png"))
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: python3 doc/plots.py FUNCTION_DIR STAIRCASE_DIR SETTLING_DIR")
+    if len(sys.argv) != 5:
+        sys.exit("usage: python3 doc/plots.py FUNCTION_DIR STAIRCASE_DIR SETTLING_DIR MODEL_DIR")
     plot_function(sys.argv[1])
     plot_staircase(sys.argv[2])
     plot_settling(sys.argv[3])
+    plot_spectrum(sys.argv[4])

@@ -446,7 +446,7 @@ proc draw_amp {} {
     set ports {}
     foreach side {-1 1} jumpers {
         {outp {C0 C1 C2 C3} inp {C0 C2} vbp {C2}}
-        {outn {C0 C1 C2 C3} inn {C0 C2} cmc {C0} vss {C1} vdd {C2 C3}}
+        {outn {C0 C1 C2 C3} inn {C0 C2} vss {C1} cmc {C0} vdd {C2 C3}}
     } {
         set xj $xe
         foreach {net chans} $jumpers {
@@ -492,8 +492,8 @@ proc draw_cm {} {
 
     set xj [expr {max($wn, $wp) + 0.9}]
     set ports {}
-    foreach {net chans} {cmcz {C1 C2} sns {C0 C1 C2 C3} outp {C0 C2} outn {C0 C2} cmc {C1 C3}
-                         vcm {C0 C1 C2 C3} vdd {C0 C3} vss {C1}} {
+    foreach {net chans} {cmcz {C1 C2} sns {C0 C1 C2 C3} outp {C0 C2} outn {C0 C2} vcm {C0 C1 C2 C3}
+                         cmc {C1 C3} vdd {C0 C3} vss {C1}} {
         jumper $net $xj $chans
         if {$net ni {cmcz sns}} {
             vwire m3 $xj $ytop [dict get $::track [lindex $chans end],$net]
@@ -613,9 +613,11 @@ proc draw_stage1 {} {
     via 2 $vx $yv
     to_spine L vss $vx $yv
 
-    # bus below the array
+    # bus below the array: cmc at the far edge beside vdd and vss next to the op-amp, so that cmc,
+    # which moves as the common-mode loop settles, runs beside neither output (31.7 fF to outn and
+    # 1.1 fF to outp with cmc beside outn)
     set k 0
-    foreach net {vdd vss s sb se seb a ab inp inn vcm outp vbp outn cmc} {
+    foreach net {cmc vdd s sb se seb a ab inp inn vcm outp vbp outn vss} {
         dict set ::bus $net [expr {$ay1 - 1.5 - 1.0*$k}]
         incr k
     }

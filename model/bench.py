@@ -20,7 +20,7 @@ C_TRACK = 1.2e-12            # the switch run's load (stage 1's Cs); R_on is rea
 SKIP = 4                     # staircase reads left out for start-up, as measure/staircase.py does
 TOL = 1e-6
 TIMEOUT_S = {"opamp": 300, "switch": 300, "stage": 900, "staircase": 1500}
-BLOCKS = (1, 2)              # the stages (0-based) run as blocks on their real loads
+BLOCKS = (0, 1, 2)           # the stages (0-based) run as blocks on their real loads
 
 
 def environment():
@@ -106,11 +106,11 @@ def main():
         stages = fit.stages(caps, farads, amp, amp_values, interstage)
         for k in BLOCKS:
             deck = write(os.path.join(work, f"stage{k + 1}.sp"),
-                         decks.stage_deck(f"stage{k + 1}", blocks, interstage[k], amp_values["vo_cm"], stages[k].nominal))
+                         decks.stage_deck(f"stage{k + 1}", blocks, interstage[k], vicm if k == 0 else amp_values["vo_cm"],
+                                          stages[k].nominal))
             running[f"stage{k + 1}"] = start(deck, work, f"stage{k + 1}")
 
-        # the op-amp as it works in stages 2 and 3 on their loads; stage 1, which drives a sampling stage as
-        # stage 2 does, takes stage 2's
+        # the op-amp as it works in each stage on that stage's own load
         insitu = {}
         for k in BLOCKS:
             name = f"stage{k + 1}"
@@ -119,7 +119,7 @@ def main():
             insitu[k] = fit.insitu_opamp(stages[k], fit.stage_block(logs[name], levels_k, f"{name} run"), amp, timing,
                                          f"{name} run")
         for k, stage in enumerate(stages):
-            stage.opamp, stage.gm_settle = insitu[max(k, BLOCKS[0])][:2]
+            stage.opamp, stage.gm_settle = insitu[k][:2]
 
         # the model: the staircase's levels, then the long record
         zero = np.zeros(1)
@@ -148,6 +148,9 @@ def main():
         thd = chain.thd_db(record - record.mean(), CYCLES)
         rng = np.random.default_rng(int(env["SIGNOFF_SEED"]))
         noisy = chain.chain(stages, sine, t, vicm, switch, timing, rng=rng, temp_k=temp_k)
+        # the two records, for the datasheet's spectrum (doc/plots.py): sample time, noiseless, with noise
+        np.savetxt(os.path.join(work, "model_record.dat"), np.column_stack([t, record, noisy]),
+                   header="time record noisy", comments="")
         snr = chain.snr_db(noisy - noisy.mean(), CYCLES)
         vn_in = float(np.std(noisy - record)) / gain_model
 

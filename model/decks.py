@@ -227,6 +227,13 @@ STAGE_HOLD = 4e-6            # s a level: two periods
 # each block's stage and wiring as in colamp, and its first step: 0.5 us into an amplify phase, after a
 # start-up as long as the staircase's
 STAGE_WIRING = {
+    "stage1": dict(start=18.5e-6, phases="p1 p1b p1e p1eb p2 p2b", samples="p1 (ck high)", amplifies="p2 (ck low)",
+                   load="""* its load: stage 2 sampling, colamp's wires between them; stage 2 on ~stage 3's input
+xs2 outp outn o2p o2n p2 p2b p2e p2eb p1 p1b vbp vdd 0 stage2
+cwp outp 0 {c_wire}
+cwn outn 0 {c_wire}
+c2p o2p 0 0.5p
+c2n o2n 0 0.5p"""),
     "stage2": dict(start=17.5e-6, phases="p2 p2b p2e p2eb p1 p1b", samples="p2 (ck low)", amplifies="p1 (ck high)",
                    load="""* its load: stage 3 sampling, colamp's wires between them, the modulator's 0.5 pF on stage 3
 xs3 outp outn o3p o3n p1 p1b p1e p1eb p2 p2b vbp vdd 0 stage3

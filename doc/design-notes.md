@@ -166,7 +166,21 @@ committed; the committed benches are named where they show the result.
     charge onto Cf. Removing the capacitors on vbp took the offset to -0.06 mV; a 2 pF
     decoupling capacitor on vbp did not move it (0.82 mV), so it was static. Fix: a vdd track above
     inn mirrors vbp below inp (70.5 and 68.7 fF to quiet nets): 0.25 mV, stage-1 gain unchanged
-    (5.119 V/V), DRC and LVS clean (signoff/stage1.toml: stage1_gain 4.872 to 5.116 V/V).
+    (5.119 V/V), DRC and LVS clean. With entry 38's reordering: 69.8 and 69.9 fF, 0.34 mV.
+
+38. **cmc beside one output and one summing node.** With stage 1 extracted, settle_s1 read 8.60 %
+    at slow and 4.85 % at fast (0.40 % at typ; whole sign-off run): the tenfold-stretched phase
+    ended 1.27 mV below the normal one at slow, a drift rather than a slow approach. cmc, which
+    moves as the common-mode loop settles, had 31.7 fF to outn against 1.1 fF to outp (their bus
+    lines side by side) and 5.13 fF to gp against 3.66 fF to gn (the op-amp's cmc jumper beside
+    inn's). Removing every capacitor on cmc took settle_s1 at slow to 0.19 %, removing those to
+    gp and gn alone to 0.31 % (scratch runs of the settling bench's deck, slow, extracted). Fix:
+    cmc's bus line at the far edge beside vdd and vss's next to the op-amp, vss's jumper beside
+    inn's, and cmc's jumper in the cmfb away from outn's: 8.0 and 1.1 fF to outn and outp, 3.69 and
+    4.21 fF to gp and gn, and settle_s1 4.42 % at slow (signoff sim). A second cmc track mirroring the
+    first beside inn made it worse (10.1 against 4.75 fF) and was dropped. Open: the drift scales
+    with a fraction of a fF of difference, so it goes only with a common-mode loop that settles
+    within the phase or summing nodes shielded from cmc (settle_s1 in signoff/pending).
 
 ## Two-stage op-amp (not in the IP yet)
 
@@ -228,3 +242,27 @@ the sizes below are enough to rebuild it.
     the middle of the phase; the edges keep their 5 ns.
 36. **`{vdd}` in a .control section is not a parameter**: the mismatch bench's figures failed. Fix:
     .csparam for every parameter that a control section reads.
+
+## Error-and-noise model
+
+39. **The first model read 104.5 V/V against the transistors' 100.5 (4.0 %, model bench, typ,
+    schematic).** It took the op-amp's gain from its DC sweep (125 at typ) and an AC time constant
+    (107 to 119 ns); in place the op-amp works at ~108, and the amplify phase has a 170 to 240 ns
+    tail. Stage 2 on a plain 0.47 pF load read 4.944, on stage 3 sampling 4.906. Fix: the op-amp
+    and the loop's Gm are fitted from stages 2 and 3 run as blocks on their real loads.
+40. **The settling fit broke on the planted diode-load fault**: it measured settling against the
+    DC-sweep static value, and with the fault stage 2 ended 1.2 % above it. Fix: the settled value
+    comes from the window's tail, apart from the settling.
+41. **Stage 3 taking stage 2's fit gave -85.6 dBc at typ**: stage 3's in-place gain differs (115
+    against 108). Fix: stage 3 runs as its own block on the modulator's load (-75.0 dBc).
+42. **The op-amp's feedback capacitance read 161 fF from its output current**, since Gm's phase at
+    100 kHz leaks into it; from the gate current with the outputs driven it is 0.46 fF (the
+    neutralising devices cancel Cgd).
+43. **ngspice batch traps met in the model's decks**: `meas ... val=$&v` is not substituted; `ac
+    lin 2` gives one point; a MIM capacitor with a floating plate warns of a singular matrix;
+    vectors of an earlier analysis need `{$plot}.name`.
+44. **Stage 1 taking stage 2's fit missed the extracted stage 1 at slow**: model_gain 2.16 % at
+    slow (model 93.44 against 91.46 V/V; model bench, slow, extracted stage 1), 0.49 % with the
+    schematic stage 1. The drawn stage works its op-amp differently from stage 2 (its summing
+    nodes carry the drawn parasitics, and cmc drifts it, entry 38). Fix: stage 1 runs as a block
+    too, on stage 2 sampling: 0.04, 0.49, 0.02 % at typ, slow, fast.
