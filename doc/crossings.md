@@ -6,8 +6,9 @@ Each block's shortest bench is run once at the crossings of the supply, temperat
 ranges, with the passives against the transistors. Slow and cold at the lowest supply is the
 signed slow corner, run again here beside the others.
 Every figure is judged by `signoff sim` against the row's own limit. The runs are
-`signoff sim benches/crossings.toml BENCH --corner CROSSING` on the schematic netlists
-(stage1 with two mismatch seeds), and they are not part of CI.
+`signoff sim benches/crossings.toml BENCH --corner CROSSING` on the netlists of
+signoff/colamp.toml: stage 1 extracted, except in stability, which runs the schematic probe
+copies of the stages (stage1 with two mismatch seeds); they are not part of CI.
 
 | crossing | devices, supply, temperature, passives |
 |---|---|
@@ -77,53 +78,46 @@ Every figure is judged by `signoff sim` against the row's own limit. The runs ar
 | clkgen | clkgen | ss_rc_low | clk_early_min | 5.928 ns | at least 5 | met on the schematic |
 | clkgen | clkgen | ss_rc_low | clk_early_max | 5.929 ns | at most 10 | met on the schematic |
 | clkgen | clkgen | ss_rc_low | clk_fall_after_ck | 11.124 ns | at least 6 | met on the schematic |
-| modload (bench load) | reader | slow | The bench load (modload: bootsw copy, 0.5 pF, reset to vdd/2 from ck rise + ~100 ns) read at ck rise + 50 ns on a known +-300 mV held level | 0.0050333 % | at most 0.05 | met |
-| modload (bench load) | reader | ss_1v1_70c | The bench load (modload: bootsw copy, 0.5 pF, reset to vdd/2 from ck rise + ~100 ns) read at ck rise + 50 ns on a known +-300 mV held level | 0.0051333 % | at most 0.05 | met |
-| modload (bench load) | reader | ff_1v1_70c | The bench load (modload: bootsw copy, 0.5 pF, reset to vdd/2 from ck rise + ~100 ns) read at ck rise + 50 ns on a known +-300 mV held level | 0.0073 % | at most 0.05 | met |
-| modload (bench load) | reader | ff_1v3_0c | The bench load (modload: bootsw copy, 0.5 pF, reset to vdd/2 from ck rise + ~100 ns) read at ck rise + 50 ns on a known +-300 mV held level | 0.015 % | at most 0.05 | met |
-| modload (bench load) | reader | ss_1v3_0c | The bench load (modload: bootsw copy, 0.5 pF, reset to vdd/2 from ck rise + ~100 ns) read at ck rise + 50 ns on a known +-300 mV held level | 0.0055 % | at most 0.05 | met |
-| modload (bench load) | reader | ff_rc_high | The bench load (modload: bootsw copy, 0.5 pF, reset to vdd/2 from ck rise + ~100 ns) read at ck rise + 50 ns on a known +-300 mV held level | 0.0079333 % | at most 0.05 | met |
-| modload (bench load) | reader | ss_rc_low | The bench load (modload: bootsw copy, 0.5 pF, reset to vdd/2 from ck rise + ~100 ns) read at ck rise + 50 ns on a known +-300 mV held level | 0.0062 % | at most 0.05 | met |
-| stage1 | mismatch | slow | mm_gain | 0 | at least 0.95 | missed on the schematic |
-| stage1 | mismatch | slow | mm_cm | 35.61 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | slow | mm_clip | 0.68003 % | at most 3 | met on the schematic |
-| stage1 | mismatch | ss_1v1_70c | mm_gain | 0 | at least 0.95 | missed on the schematic |
-| stage1 | mismatch | ss_1v1_70c | mm_cm | 7.7415 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | ss_1v1_70c | mm_clip | 0.12441 % | at most 3 | met on the schematic |
-| stage1 | mismatch | ff_1v1_70c | mm_gain | 0 | at least 0.95 | missed on the schematic |
-| stage1 | mismatch | ff_1v1_70c | mm_cm | 39.053 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | ff_1v1_70c | mm_clip | 0.49496 % | at most 3 | met on the schematic |
+| modload (bench load) | reader | slow | reader | 0.0050333 % | at most 0.05 | met |
+| modload (bench load) | reader | ss_1v1_70c | reader | 0.0051333 % | at most 0.05 | met |
+| modload (bench load) | reader | ff_1v1_70c | reader | 0.0073 % | at most 0.05 | met |
+| modload (bench load) | reader | ff_1v3_0c | reader | 0.015 % | at most 0.05 | met |
+| modload (bench load) | reader | ss_1v3_0c | reader | 0.0055 % | at most 0.05 | met |
+| modload (bench load) | reader | ff_rc_high | reader | 0.0079333 % | at most 0.05 | met |
+| modload (bench load) | reader | ss_rc_low | reader | 0.0062 % | at most 0.05 | met |
+| stage1 | mismatch | slow | mm_gain | 0.5 | at least 0.95 | missed on the schematic |
+| stage1 | mismatch | slow | mm_cm | 34.707 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | slow | mm_clip | 0.54754 % | at most 3 | met on the schematic |
+| stage1 | mismatch | ss_1v1_70c | mm_gain | 1 | at least 0.95 | met on the schematic |
+| stage1 | mismatch | ss_1v1_70c | mm_cm | 7.0869 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | ss_1v1_70c | mm_clip | 0.64663 % | at most 3 | met on the schematic |
+| stage1 | mismatch | ff_1v1_70c | mm_gain | 1 | at least 0.95 | met on the schematic |
+| stage1 | mismatch | ff_1v1_70c | mm_cm | 31.253 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | ff_1v1_70c | mm_clip | 0.83837 % | at most 3 | met on the schematic |
 | stage1 | mismatch | ff_1v3_0c | mm_gain | 1 | at least 0.95 | met on the schematic |
-| stage1 | mismatch | ff_1v3_0c | mm_cm | 12.178 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | ff_1v3_0c | mm_clip | 0.10698 % | at most 3 | met on the schematic |
-| stage1 | mismatch | ss_1v3_0c | mm_gain | 1 | at least 0.95 | met on the schematic |
-| stage1 | mismatch | ss_1v3_0c | mm_cm | 48.352 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | ss_1v3_0c | mm_clip | 0.50193 % | at most 3 | met on the schematic |
+| stage1 | mismatch | ff_1v3_0c | mm_cm | 19.484 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | ff_1v3_0c | mm_clip | 0.5874 % | at most 3 | met on the schematic |
+| stage1 | mismatch | ss_1v3_0c | mm_gain | 0 | at least 0.95 | missed on the schematic |
+| stage1 | mismatch | ss_1v3_0c | mm_cm | 55.906 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | ss_1v3_0c | mm_clip | 0.44913 % | at most 3 | met on the schematic |
 | stage1 | mismatch | ff_rc_high | mm_gain | 1 | at least 0.95 | met on the schematic |
-| stage1 | mismatch | ff_rc_high | mm_cm | 23.09 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | ff_rc_high | mm_clip | 0.40602 % | at most 3 | met on the schematic |
+| stage1 | mismatch | ff_rc_high | mm_cm | 15.637 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | ff_rc_high | mm_clip | 0.69162 % | at most 3 | met on the schematic |
 | stage1 | mismatch | ss_rc_low | mm_gain | 0 | at least 0.95 | missed on the schematic |
-| stage1 | mismatch | ss_rc_low | mm_cm | 35.355 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | ss_rc_low | mm_clip | 0.71063 % | at most 3 | met on the schematic |
-| invamp, cmfb | stability | every crossing | | | | not run |
-| colamp | staircase | slow | gain | 91.127 V/V | at least 90, at most 110 | met on the schematic |
-| colamp | staircase | slow | inl | 0.15093 % | at most 1 | met on the schematic (stretch) |
-| colamp | staircase | slow | gain_1v0 | 59.304 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
-| colamp | staircase | ss_1v1_70c | gain | 90.891 V/V | at least 90, at most 110 | met on the schematic |
-| colamp | staircase | ss_1v1_70c | inl | 0.033111 % | at most 1 | met on the schematic (stretch) |
-| colamp | staircase | ss_1v1_70c | gain_1v0 | 82.13 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
-| colamp | staircase | ff_1v1_70c | gain | 88.841 V/V | at least 90, at most 110 | missed on the schematic |
-| colamp | staircase | ff_1v1_70c | inl | 0.052549 % | at most 1 | met on the schematic (stretch) |
-| colamp | staircase | ff_1v1_70c | gain_1v0 | 86.021 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
-| colamp | staircase | ff_1v3_0c | gain | 94.884 V/V | at least 90, at most 110 | met on the schematic |
-| colamp | staircase | ff_1v3_0c | inl | 0.0091999 % | at most 1 | met on the schematic (stretch) |
-| colamp | staircase | ff_1v3_0c | gain_1v0 | 91.19 V/V | at least 90, at most 110 | met on the schematic (stretch) |
-| colamp | staircase | ss_1v3_0c | gain | 100.6 V/V | at least 90, at most 110 | met on the schematic |
-| colamp | staircase | ss_1v3_0c | inl | 0.042792 % | at most 1 | met on the schematic (stretch) |
-| colamp | staircase | ss_1v3_0c | gain_1v0 | 59.304 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
-| colamp | staircase | ff_rc_high | gain | 95.442 V/V | at least 90, at most 110 | met on the schematic |
-| colamp | staircase | ff_rc_high | inl | 0.04579 % | at most 1 | met on the schematic (stretch) |
-| colamp | staircase | ff_rc_high | gain_1v0 | 88.564 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
-| colamp | staircase | ss_rc_low | gain | 83.893 V/V | at least 90, at most 110 | missed on the schematic |
-| colamp | staircase | ss_rc_low | inl | 2.5831 % | at most 1 | missed on the schematic (stretch) |
-| colamp | staircase | ss_rc_low | gain_1v0 | 53.211 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
+| stage1 | mismatch | ss_rc_low | mm_cm | 31.312 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | ss_rc_low | mm_clip | 0.62837 % | at most 3 | met on the schematic |
+| invamp, cmfb | stability | slow | pm_dm | 86.002 deg | at least 60 | met on the schematic |
+| invamp, cmfb | stability | slow | pm_cm | 90.531 deg | at least 45 | met on the schematic |
+| invamp, cmfb | stability | ss_1v1_70c | pm_dm | 84.439 deg | at least 60 | met on the schematic |
+| invamp, cmfb | stability | ss_1v1_70c | pm_cm | 65.255 deg | at least 45 | met on the schematic |
+| invamp, cmfb | stability | ff_1v1_70c | pm_dm | 81.114 deg | at least 60 | met on the schematic |
+| invamp, cmfb | stability | ff_1v1_70c | pm_cm | 52.982 deg | at least 45 | met on the schematic |
+| invamp, cmfb | stability | ff_1v3_0c | pm_dm | 81.843 deg | at least 60 | met on the schematic |
+| invamp, cmfb | stability | ff_1v3_0c | pm_cm | 56.345 deg | at least 45 | met on the schematic |
+| invamp, cmfb | stability | ss_1v3_0c | pm_dm | 84.56 deg | at least 60 | met on the schematic |
+| invamp, cmfb | stability | ss_1v3_0c | pm_cm | 77.757 deg | at least 45 | met on the schematic |
+| invamp, cmfb | stability | ff_rc_high | pm_dm | 82.147 deg | at least 60 | met on the schematic |
+| invamp, cmfb | stability | ff_rc_high | pm_cm | 55.253 deg | at least 45 | met on the schematic |
+| invamp, cmfb | stability | ss_rc_low | pm_dm | 84.941 deg | at least 60 | met on the schematic |
+| invamp, cmfb | stability | ss_rc_low | pm_cm | 91.915 deg | at least 45 | met on the schematic |
+| colamp | staircase | every crossing | | | | not run |
