@@ -47,7 +47,7 @@ fix does not meet its limit yet stands in ``signoff/pending``.
      - ``bias``, an all-MOS beta multiplier with start-up, sets every P tail; the cmfb sets the N
        tails.
      - power (i_oa2_ua, i_oa3_ua: stage 1 is extracted flat, its devices unnamed; i_bias_ua); startup with the bias held at zero
-     - power 36.5 uW typ; tails 7.7 to 7.9 uA at typ; at slow the tails fall into triode (R14)
+     - power 36.5 uW typ (37.5 uW with stage 1 extracted); tails 7.7 to 7.9 uA at typ; at slow the tails fall into triode (R14)
    * - R4
      - The input inverters' Cgd and the input-output wiring sit beside Cf: with 50 fF units the
        chain reads 85 to 90 V/V at typ.
@@ -55,8 +55,8 @@ fix does not meet its limit yet stands in ``signoff/pending``.
      - Units of ~100 fF in stages 2 and 3, neutralising devices on the input inverters, Cp carried
        into 1/beta.
      - settling (gain_s1..3 beside the capacitor ratios); function, staircase
-     - stage gains 4.95, 4.91, 3.93 (settling, typ); 95.8 V/V (function, typ); extracted stage 1 not
-       run yet
+     - stage gains 4.95, 4.91, 3.93 (settling, typ); 95.8 V/V (function, typ); with stage 1
+       extracted 99.18 V/V (function, typ) and 90.5 to 99.2 V/V (staircase, three corners)
    * - R5
      - A boosted gate tracking a node at the rail reaches ~2.4 V to bulk at fast, while a stress
        bench that sweeps 0.2 to 0.6 V only would pass.
@@ -227,8 +227,8 @@ fix does not meet its limit yet stands in ``signoff/pending``.
        4.85 % at fast.
      - high
      - cmc's bus line at the far edge, vss's next to the op-amp, vss's jumper beside inn's, cmc's
-       jumper in the cmfb away from outn's: 8.0 and 1.1 fF, 3.69 and 4.21 fF; settle_s1 4.42 % at
-       slow. Open: a fraction of a fF still drifts the stage (settle_s1 in signoff/pending).
+       jumper in the cmfb away from outn's: 8.0 and 1.1 fF, 3.69 and 4.21 fF; settle_s1 4.42 % at slow, 5.39 % at fast
+       (sign-off run). Open: a fraction of a fF still drifts the stage (settle_s1 in signoff/pending).
      - settling (settle_s1 at slow and fast)
      - Scratch runs of the settling bench's deck at slow, extracted (doc/design-notes.md 38); the
        sign-off run's figures stand in signoff/pending

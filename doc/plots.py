@@ -68,7 +68,7 @@ def settling_figures(log_text):
 
 
 def plot_settling(folder, corner="typ"):
-    waves = held.read_wrdata(os.path.join(folder, "settling.dat"))
+    waves = held.read_wrdata(os.path.join(folder, "settling.dat"), names=("d1", "d2", "d3"))
     with open(os.path.join(folder, "run.log")) as log:
         fig_values = settling_figures(log.read())
     fig, axes = plt.subplots(1, 3, figsize=(6.4, 2.8), dpi=80, sharey=True)

@@ -177,7 +177,7 @@ committed; the committed benches are named where they show the result.
     gp and gn alone to 0.31 % (scratch runs of the settling bench's deck, slow, extracted). Fix:
     cmc's bus line at the far edge beside vdd and vss's next to the op-amp, vss's jumper beside
     inn's, and cmc's jumper in the cmfb away from outn's: 8.0 and 1.1 fF to outn and outp, 3.69 and
-    4.21 fF to gp and gn, and settle_s1 4.42 % at slow (signoff sim). A second cmc track mirroring the
+    4.21 fF to gp and gn: settle_s1 4.42 % at slow but 5.39 % at fast (sign-off run). A second cmc track mirroring the
     first beside inn made it worse (10.1 against 4.75 fF) and was dropped. Open: the drift scales
     with a fraction of a fF of difference, so it goes only with a common-mode loop that settles
     within the phase or summing nodes shielded from cmc (settle_s1 in signoff/pending).
