@@ -218,7 +218,7 @@ fix does not meet its limit yet stands in ``signoff/pending``.
      - A vdd track beside the other input mirrors vbp's (layout/stage1.tcl): 70.5 and 68.7 fF,
        0.25 mV; with R23's reordering 69.8 and 69.9 fF, 0.34 mV.
      - startup (difference at every amplify end); stage1_gain
-     - startup 12 us at typ (signoff sim, extracted stage 1); stage1_gain 4.872 to 5.116 V/V
+     - startup 12 us at typ (signoff sim, extracted stage 1); stage1_gain 4.876 to 5.116 V/V
        (signoff/stage1.toml); doc/design-notes.md 37
    * - R23
      - On the drawn stage 1, cmc (which moves as the common-mode loop settles) had 31.7 fF to outn

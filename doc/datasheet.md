@@ -108,7 +108,7 @@ Stage 1 is drawn whole by layout/stage1.tcl (`make layout`), 43,988 um2: the cap
 middle with its dummy ring, the bootstrapped switches beside their capacitors on either side, the
 op-amp below with its input pair interdigitated and its halves mirrored, and the cmfb and vcmref at
 its side. `signoff run signoff/stage1.toml` finds no DRC error, an LVS match and, on the
-capacitance-extracted netlist, a stage-1 gain of 5.116, 4.872 and 5.044 V/V at typ, slow and fast
+capacitance-extracted netlist, a stage-1 gain of 5.116, 4.876 and 5.042 V/V at typ, slow and fast
 (stage1_gain in the table above). A vdd track beside the op-amp's inn mirrors vbp's beside inp, so
 that both summing nodes see the same capacitance to quiet nets (doc/design-notes.md 37).
 
