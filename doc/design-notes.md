@@ -242,6 +242,10 @@ the sizes below are enough to rebuild it.
     the middle of the phase; the edges keep their 5 ns.
 36. **`{vdd}` in a .control section is not a parameter**: the mismatch bench's figures failed. Fix:
     .csparam for every parameter that a control section reads.
+45. **The function bench on the extracted stage 1 took 23 min** (101,370 time points at 13.8 ms
+    each, typ), the sign-off run's longest path, and the CI came to 27 to 30 min. Fix: ngspice's
+    KLU solver for every bench (`options = "klu"` in signoff/colamp.toml): a 60 us cut of the same
+    deck took 56 s against 65 s with the default solver (scratch run, typ, extracted stage 1).
 
 ## Error-and-noise model
 
