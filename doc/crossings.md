@@ -120,4 +120,24 @@ copies of the stages (stage1 with two mismatch seeds); they are not part of CI.
 | invamp, cmfb | stability | ff_rc_high | pm_cm | 55.253 deg | at least 45 | met on the schematic |
 | invamp, cmfb | stability | ss_rc_low | pm_dm | 84.941 deg | at least 60 | met on the schematic |
 | invamp, cmfb | stability | ss_rc_low | pm_cm | 91.915 deg | at least 45 | met on the schematic |
-| colamp | staircase | every crossing | | | | not run |
+| colamp | staircase | slow | gain | 90.493 V/V | at least 90, at most 110 | met on the schematic |
+| colamp | staircase | slow | inl | 0.25643 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | slow | gain_1v0 | 53.329 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
+| colamp | staircase | ss_1v1_70c | gain | 92.718 V/V | at least 90, at most 110 | met on the schematic |
+| colamp | staircase | ss_1v1_70c | inl | 0.028773 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | ss_1v1_70c | gain_1v0 | 82.011 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
+| colamp | staircase | ff_1v1_70c | gain | 91.475 V/V | at least 90, at most 110 | met on the schematic |
+| colamp | staircase | ff_1v1_70c | inl | 0.085347 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | ff_1v1_70c | gain_1v0 | 88.019 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
+| colamp | staircase | ff_1v3_0c | gain | 97.84 V/V | at least 90, at most 110 | met on the schematic |
+| colamp | staircase | ff_1v3_0c | inl | 0.077524 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | ff_1v3_0c | gain_1v0 | 92.786 V/V | at least 90, at most 110 | met on the schematic (stretch) |
+| colamp | staircase | ss_1v3_0c | gain | 104.03 V/V | at least 90, at most 110 | met on the schematic |
+| colamp | staircase | ss_1v3_0c | inl | 0.040822 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | ss_1v3_0c | gain_1v0 | 53.329 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
+| colamp | staircase | ff_rc_high | gain | 98.466 V/V | at least 90, at most 110 | met on the schematic |
+| colamp | staircase | ff_rc_high | inl | 0.092668 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | ff_rc_high | gain_1v0 | 91.114 V/V | at least 90, at most 110 | met on the schematic (stretch) |
+| colamp | staircase | ss_rc_low | gain | 85.653 V/V | at least 90, at most 110 | missed on the schematic |
+| colamp | staircase | ss_rc_low | inl | 0.33583 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | ss_rc_low | gain_1v0 | 54.793 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
