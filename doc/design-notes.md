@@ -92,6 +92,15 @@ committed; the committed benches are named where they show the result.
     within the input range (7.6 kohm at 0.65 V). Fix: MNC, one nfet diode from the boot top to vdd,
     its threshold raised by the body effect: bootstress 1.79 V at fast; the crossing ss 1.3 V 0 C
     reads 1.90 V, over the 1.85 V design rule and under the 1.95 V limit (bootstress, one run).
+48. **The gate limit at the 1.3 V crossings (open).** At 1.1 V an input of 0.6 V already puts the
+    boot top 0.46 to 0.49 V above vdd, and at 1.3 V it must stay within 0.55 V of vdd: a limit
+    referenced to vdd has a 0.09 V window, while MNC's threshold spreads 0.15 to 0.2 V from ss 0 C
+    to ff 70 C. Tried: MNC W=72 (1.87 V at ss 1.3 V 0 C, but boot_ratio 2.01 at ff 1.1 V 70 C); MN2
+    gated from en, so that the bottom plate stops a threshold under vdd, with MNC W=60, CB 10 x 10
+    um and a pfet beside the switch for the top of the range: at most 1.82 V, ratio at most 1.66
+    over every crossing (bootsw and bootstress benches, schematic), but stage1_gain fell to 4.807
+    V/V at slow against 4.85 (stage1 bench, extracted): the pfet's charge on the auto-zero and
+    input switches costs 1.1 % there.
 15. **The zero-current on-resistance baseline** at +90 ns was taken before b had settled (-0.5 kohm
     at 0.65 V). Fix: the baseline comes from a separate on phase at the same instant (bootsw bench).
 
@@ -225,6 +234,26 @@ the sizes below are enough to rebuild it.
     vicm 0.2, the settling bench and 30 of 40 mismatch seeds found latched states (schematic). Until
     the common-mode loop has a single stable state at every corner, the single-stage op-amp and
     its trims stay in the IP; the whole-unit capacitors go with the two-stage op-amp.
+46. **cmc moved to stage B's N tail: one operating point, but the cmc loop reads positive.** With
+    cmc on stage B's tail, the cmfb reaches the outputs whatever stage A does, and stage A's N tail
+    became two nfets gated by its own outputs (a common-mode diode that holds them ~0.5 V above
+    vss). A broken-loop sweep of the auto-zeroed op-amp from 0 to vdd crossed once at every corner
+    (0.595, 0.525, 0.675 V at typ, slow, fast), and every start settled to one state (startup
+    bench, schematic). With cmc held, though, the auto-zero common-mode path through both stages
+    keeps a gain of 5, 30 and 1.15 (stage A's common-mode gain -0.86 at slow, where its P tail is in
+    triode), so the loop broken at cmc reads positive feedback at 10 Hz and pm_cm fails (stability
+    bench). At slow the unity-gain frequency was 6.9 MHz against ~9 and stage-1 gain 4.73 V/V.
+47. **A local common-mode loop on stage A: right sign everywhere, too slow.** A five-device amplifier
+    compares stage A's outputs with a diode replica of stage B's inverter and drives stage A's N
+    tail, with two pull-downs from its output onto stage A's outputs so that it keeps authority with
+    the input nfets off. Stage A's common-mode gain fell to 0.0004 to 0.008, the inner path with
+    cmc held to 0.02 to 0.42, and every common-mode loop read negative at DC with one operating
+    point at every corner (stability and cmsweep benches, schematic); DC gain 61.6, 60.4, 61.1 dB.
+    With 35 x 35 um Miller capacitors the amplify loop crossed at 0.13 to 0.34 MHz and the chain
+    read 34 V/V at typ; with 20 x 20 um the typical chain worked (92.8 V/V) but the common-mode
+    loops rang (pm_cmo 6 deg at slow). The op-amp's current at slow was 0.37 of typ: stage B's
+    output pole at slow (5 to 9 MHz on 1.4 pF) bounds the unity-gain frequency that the auto-zero
+    loop can hold at 60 deg.
 
 ## Benches
 
