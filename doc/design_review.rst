@@ -205,10 +205,14 @@ fix does not meet its limit yet stands in ``signoff/pending``.
        stage A's outputs because the input nfets are off.
      - high
      - Open. Tried: cmc on stage A's P tail with a fixed N tail, cmc-gated pull-downs and pull-ups
-       on stage A's outputs, four cmfb compensations. The single-stage op-amp stays in the IP.
+       on stage A's outputs, four cmfb compensations; cmc on stage B's N tail (one operating point,
+       but the cmc loop read positive); a local common-mode loop on stage A (every loop negative,
+       but the amplify loop too slow or the common-mode loops ringing). The single-stage op-amp
+       stays in the IP.
      - startup (every start); staircase, settling and mismatch at slow
      - Scratch colamp runs and startup bench at typ, schematic: no start settled within 60 us
-       (doc/design-notes.md 29, 31).
+       (doc/design-notes.md 29, 31); opamp, cmsweep and stability benches on the later schemes,
+       schematic (doc/design-notes.md 46 to 50).
    * - R22
      - The drawn stage 1's summing nodes see unequal capacitance to quiet nets (vbp's track beside
        one input only: 68.2 against 60.3 fF), and the summing nodes' common-mode step between the

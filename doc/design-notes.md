@@ -194,7 +194,7 @@ committed; the committed benches are named where they show the result.
 ## Two-stage op-amp (not in the IP yet)
 
 The two-stage op-amp was drawn, sized and run at the three corners, and then taken out again: its
-common-mode loop has more than one stable state. The schematics are not kept in the repository;
+common-mode loop has more than one stable state, or (entries 46 to 50) one state but too little speed. The schematics are not kept in the repository;
 the sizes below are enough to rebuild it.
 
 27. **Sizing.** Stage A: input inverters at L=0.5 (nfet 7, pfet 14 um) so that even at slow the
@@ -254,6 +254,26 @@ the sizes below are enough to rebuild it.
     loops rang (pm_cmo 6 deg at slow). The op-amp's current at slow was 0.37 of typ: stage B's
     output pole at slow (5 to 9 MHz on 1.4 pF) bounds the unity-gain frequency that the auto-zero
     loop can hold at 60 deg.
+49. **With the local loop, the amplify loop crossed at the nulling zero.** The zero of the nulling
+    device (1.6/0.5, gate at vdd) and the 35 x 35 um Miller capacitor sat near 0.3 MHz, and above it
+    the gain stays flat at gm_A R_z, below 1/beta ~6.5: the auto-zero loop crossed on that plateau
+    with a good margin, the amplify loop at the zero. With stage A four times as wide, stage B's P
+    tail at 13 times the bias pfet, CC 18 x 18 um and the nulling device at 3/0.5, the amplify
+    crossover rose to 0.87 to 1.36 MHz at typ and 0.53 to 0.72 MHz at slow against 1.3, the op-amp
+    drew 7.35, 2.99, 10.95 uA at typ, slow, fast (0.41 of typ at slow), and the auto-zero margin was
+    65, 56, 52 deg (opamp and stability benches, schematic). 1.3 MHz at slow would take CC near
+    12 x 12 um, where the auto-zero margin at fast falls to ~31 deg: stage A's gm is three times at
+    fast what it is at slow, and stage B's output pole, bounded by the current row, does not follow.
+50. **A smaller Miller capacitor makes the common-mode loops ring (open).** With CC 18 x 18 um the
+    chain's transient never became periodic at typ and fast (75 and 135 mV over a period), and the
+    cmo and cmc breaks crossed near 8 to 10 MHz at fast with -9 to -71 deg, far above the cmfb's own
+    1 to 2 MHz; re-compensating the cmfb (series device 0.42/1.5, capacitor 48/16) made it worse.
+    With CC 25 x 25 um the chain read 91.1 V/V at typ and 61.7 at slow (staircase bench, schematic)
+    and settled to 1.31, 1.95, 0.94 % in stages 1 to 3 at typ (settling bench, schematic). The
+    differential speed and the common-mode path through the inputs both scale with gm_A/CC, so a
+    next design needs a common-mode path that does not: stage A's common-mode gain kept low at
+    high frequency, or a local loop as fast as the differential path. Until then the single-stage
+    op-amp stays in the IP.
 
 ## Benches
 
