@@ -425,7 +425,10 @@ proc draw_amp {} {
     set hn [row_height amp $nrow]
     set hp [row_height amp $prow]
     set y [expr {-$hn - 0.6}]
-    foreach net {outp outn cmc inp inn} { dict set ::track C0,$net $y; set y [expr {$y - 0.6}] }
+    foreach {ch net} {C0 outp C0 outn C0t vss C0 cmc C0 vss C0 inp C0 inn C0s vss} {
+        dict set ::track $ch,$net $y
+        set y [expr {$y - 0.6}]
+    }
     set y [expr {$hn + 0.6}]
     foreach net {vss tn outp outn} { dict set ::track C1,$net $y; set y [expr {$y + 0.6}] }
     # vdd above inn mirrors vbp below inp: the two summing nodes see equal capacitance to quiet nets,
@@ -446,7 +449,7 @@ proc draw_amp {} {
     set ports {}
     foreach side {-1 1} jumpers {
         {outp {C0 C1 C2 C3} inp {C0 C2} vbp {C2}}
-        {outn {C0 C1 C2 C3} inn {C0 C2} vss {C1} cmc {C0} vdd {C2 C3}}
+        {outn {C0 C1 C2 C3} inn {C0 C2} vss {C0s C0 C0t C1} cmc {C0} vdd {C2 C3}}
     } {
         set xj $xe
         foreach {net chans} $jumpers {
@@ -457,6 +460,14 @@ proc draw_amp {} {
             set xj [expr {$xj + 0.8}]
         }
     }
+    # cmc's gate track between two vss tracks, and vss either side of the input tracks over their whole
+    # width: cmc moves while the common-mode loop settles, and its charge on a summing node (3.7 and
+    # 4.2 fF beside inp) drifts the held difference; each summing node sees the same vss capacitance
+    foreach x [concat [dict get $::pins C0,inp] [dict get $::pins C0,inn]] {
+        pin C0 vss $x
+        pin C0s vss $x
+    }
+    foreach x [dict get $::pins C0,cmc] { pin C0t vss $x }
     # the vdd track above inn spans the mirror image of the vbp track
     foreach x [dict get $::pins C2,vbp] { pin C2 vdd [expr {-$x}] }
     draw_tracks

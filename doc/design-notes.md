@@ -190,6 +190,13 @@ committed; the committed benches are named where they show the result.
     first beside inn made it worse (10.1 against 4.75 fF) and was dropped. Open: the drift scales
     with a fraction of a fF of difference, so it goes only with a common-mode loop that settles
     within the phase or summing nodes shielded from cmc (settle_s1 in signoff/pending).
+51. **The rest of cmc's charge on the summing nodes came from the op-amp's gate channel**, where
+    cmc's track ran beside inp's (3.69 and 4.21 fF to gp and gn, 8.0 fF to outn; extracted stage 1).
+    Fix: cmc's track between two vss tracks and a vss track either side of the two input tracks:
+    1.19 and 0.97 fF to gp and gn, 0.65 fF to outn, the summing nodes' capacitance to quiet nets
+    within 1.3 fF of each other. settle_s1 0.40, 2.49, 3.09 % at typ, slow, fast (settling bench,
+    extracted stage 1, scratch run), against 0.40, 4.42, 5.39; stage1_gain 5.108, 4.869 (stage1
+    bench).
 
 ## Two-stage op-amp (not in the IP yet)
 
