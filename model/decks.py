@@ -14,6 +14,8 @@ def header(paths):
 
 OPAMP = """* opamp: one op-amp with its cmfb and the bias: DC transfer, input and feedback capacitance, Gm, output load, noise
 {includes}
+* KLU (signoff's header) has no .noise, so this deck takes the sparse solver
+.option sparse
 vdd vdd 0 {{vdd}}
 xbias vbp vdd 0 bias
 xamp inp inn outp outn vbp cmc vdd 0 invamp
