@@ -222,7 +222,7 @@ fix does not meet its limit yet stands in ``signoff/pending``.
      - A vdd track beside the other input mirrors vbp's (layout/stage1.tcl): 70.5 and 68.7 fF,
        0.25 mV; with R23's reordering 69.8 and 69.9 fF, 0.34 mV.
      - startup (difference at every amplify end); stage1_gain
-     - startup 12 us at typ (signoff sim, extracted stage 1); stage1_gain 4.876 to 5.116 V/V
+     - startup 12 us at typ (signoff sim, extracted stage 1); stage1_gain 4.868 to 5.108 V/V
        (signoff/stage1.toml); doc/design-notes.md 37
    * - R23
      - On the drawn stage 1, cmc (which moves as the common-mode loop settles) had 31.7 fF to outn
@@ -231,8 +231,11 @@ fix does not meet its limit yet stands in ``signoff/pending``.
        4.85 % at fast.
      - high
      - cmc's bus line at the far edge, vss's next to the op-amp, vss's jumper beside inn's, cmc's
-       jumper in the cmfb away from outn's: 8.0 and 1.1 fF, 3.69 and 4.21 fF; settle_s1 4.42 % at slow, 5.39 % at fast
-       (sign-off run). Open: a fraction of a fF still drifts the stage (settle_s1 in signoff/pending).
+       jumper in the cmfb away from outn's: 8.0 and 1.1 fF, 3.69 and 4.21 fF; settle_s1 4.42 % at
+       slow, 5.39 % at fast. Then vss tracks either side of cmc's and of the input tracks in the
+       op-amp's gate channel: 0.65 fF to outn, 1.19 and 0.97 fF to gp and gn; settle_s1 2.49 % at
+       slow, 3.09 % at fast (sign-off run). Open: at slow that is the schematic's own figure
+       (2.04 %), at fast a part still comes from the layout (settle_s1 in signoff/pending).
      - settling (settle_s1 at slow and fast)
-     - Scratch runs of the settling bench's deck at slow, extracted (doc/design-notes.md 38); the
+     - Scratch runs of the settling bench's deck at slow, extracted (doc/design-notes.md 38, 51); the
        sign-off run's figures stand in signoff/pending

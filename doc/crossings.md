@@ -86,26 +86,26 @@ copies of the stages (stage1 with two mismatch seeds); they are not part of CI.
 | modload (bench load) | reader | ff_rc_high | reader | 0.0079333 % | at most 0.05 | met |
 | modload (bench load) | reader | ss_rc_low | reader | 0.0062 % | at most 0.05 | met |
 | stage1 | mismatch | slow | mm_gain | 0.5 | at least 0.95 | missed on the schematic |
-| stage1 | mismatch | slow | mm_cm | 34.707 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | slow | mm_clip | 0.54754 % | at most 3 | met on the schematic |
+| stage1 | mismatch | slow | mm_cm | 34.3 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | slow | mm_clip | 0.57479 % | at most 3 | met on the schematic |
 | stage1 | mismatch | ss_1v1_70c | mm_gain | 1 | at least 0.95 | met on the schematic |
-| stage1 | mismatch | ss_1v1_70c | mm_cm | 7.0869 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | ss_1v1_70c | mm_clip | 0.64663 % | at most 3 | met on the schematic |
+| stage1 | mismatch | ss_1v1_70c | mm_cm | 7.1088 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | ss_1v1_70c | mm_clip | 0.5698 % | at most 3 | met on the schematic |
 | stage1 | mismatch | ff_1v1_70c | mm_gain | 1 | at least 0.95 | met on the schematic |
-| stage1 | mismatch | ff_1v1_70c | mm_cm | 31.253 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | ff_1v1_70c | mm_clip | 0.83837 % | at most 3 | met on the schematic |
+| stage1 | mismatch | ff_1v1_70c | mm_cm | 31.258 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | ff_1v1_70c | mm_clip | 0.72639 % | at most 3 | met on the schematic |
 | stage1 | mismatch | ff_1v3_0c | mm_gain | 1 | at least 0.95 | met on the schematic |
-| stage1 | mismatch | ff_1v3_0c | mm_cm | 19.484 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | ff_1v3_0c | mm_clip | 0.5874 % | at most 3 | met on the schematic |
+| stage1 | mismatch | ff_1v3_0c | mm_cm | 19.465 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | ff_1v3_0c | mm_clip | 1.3244 % | at most 3 | met on the schematic |
 | stage1 | mismatch | ss_1v3_0c | mm_gain | 0 | at least 0.95 | missed on the schematic |
-| stage1 | mismatch | ss_1v3_0c | mm_cm | 55.906 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | ss_1v3_0c | mm_clip | 0.44913 % | at most 3 | met on the schematic |
+| stage1 | mismatch | ss_1v3_0c | mm_cm | 55.897 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | ss_1v3_0c | mm_clip | 0.47648 % | at most 3 | met on the schematic |
 | stage1 | mismatch | ff_rc_high | mm_gain | 1 | at least 0.95 | met on the schematic |
-| stage1 | mismatch | ff_rc_high | mm_cm | 15.637 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | ff_rc_high | mm_clip | 0.69162 % | at most 3 | met on the schematic |
+| stage1 | mismatch | ff_rc_high | mm_cm | 15.639 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | ff_rc_high | mm_clip | 0.51951 % | at most 3 | met on the schematic |
 | stage1 | mismatch | ss_rc_low | mm_gain | 0 | at least 0.95 | missed on the schematic |
-| stage1 | mismatch | ss_rc_low | mm_cm | 31.312 mV | at most 60 | met on the schematic |
-| stage1 | mismatch | ss_rc_low | mm_clip | 0.62837 % | at most 3 | met on the schematic |
+| stage1 | mismatch | ss_rc_low | mm_cm | 30.88 mV | at most 60 | met on the schematic |
+| stage1 | mismatch | ss_rc_low | mm_clip | 0.59957 % | at most 3 | met on the schematic |
 | invamp, cmfb | stability | slow | pm_dm | 86.002 deg | at least 60 | met on the schematic |
 | invamp, cmfb | stability | slow | pm_cm | 90.531 deg | at least 45 | met on the schematic |
 | invamp, cmfb | stability | ss_1v1_70c | pm_dm | 84.439 deg | at least 60 | met on the schematic |
@@ -120,24 +120,24 @@ copies of the stages (stage1 with two mismatch seeds); they are not part of CI.
 | invamp, cmfb | stability | ff_rc_high | pm_cm | 55.253 deg | at least 45 | met on the schematic |
 | invamp, cmfb | stability | ss_rc_low | pm_dm | 84.941 deg | at least 60 | met on the schematic |
 | invamp, cmfb | stability | ss_rc_low | pm_cm | 91.915 deg | at least 45 | met on the schematic |
-| colamp | staircase | slow | gain | 90.493 V/V | at least 90, at most 110 | met on the schematic |
-| colamp | staircase | slow | inl | 0.25643 % | at most 1 | met on the schematic (stretch) |
-| colamp | staircase | slow | gain_1v0 | 53.329 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
-| colamp | staircase | ss_1v1_70c | gain | 92.718 V/V | at least 90, at most 110 | met on the schematic |
-| colamp | staircase | ss_1v1_70c | inl | 0.028773 % | at most 1 | met on the schematic (stretch) |
-| colamp | staircase | ss_1v1_70c | gain_1v0 | 82.011 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
-| colamp | staircase | ff_1v1_70c | gain | 91.475 V/V | at least 90, at most 110 | met on the schematic |
-| colamp | staircase | ff_1v1_70c | inl | 0.085347 % | at most 1 | met on the schematic (stretch) |
-| colamp | staircase | ff_1v1_70c | gain_1v0 | 88.019 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
-| colamp | staircase | ff_1v3_0c | gain | 97.84 V/V | at least 90, at most 110 | met on the schematic |
-| colamp | staircase | ff_1v3_0c | inl | 0.077524 % | at most 1 | met on the schematic (stretch) |
-| colamp | staircase | ff_1v3_0c | gain_1v0 | 92.786 V/V | at least 90, at most 110 | met on the schematic (stretch) |
-| colamp | staircase | ss_1v3_0c | gain | 104.03 V/V | at least 90, at most 110 | met on the schematic |
-| colamp | staircase | ss_1v3_0c | inl | 0.040822 % | at most 1 | met on the schematic (stretch) |
-| colamp | staircase | ss_1v3_0c | gain_1v0 | 53.329 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
-| colamp | staircase | ff_rc_high | gain | 98.466 V/V | at least 90, at most 110 | met on the schematic |
-| colamp | staircase | ff_rc_high | inl | 0.092668 % | at most 1 | met on the schematic (stretch) |
-| colamp | staircase | ff_rc_high | gain_1v0 | 91.114 V/V | at least 90, at most 110 | met on the schematic (stretch) |
-| colamp | staircase | ss_rc_low | gain | 85.653 V/V | at least 90, at most 110 | missed on the schematic |
-| colamp | staircase | ss_rc_low | inl | 0.33583 % | at most 1 | met on the schematic (stretch) |
-| colamp | staircase | ss_rc_low | gain_1v0 | 54.793 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
+| colamp | staircase | slow | gain | 90.347 V/V | at least 90, at most 110 | met on the schematic |
+| colamp | staircase | slow | inl | 0.076412 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | slow | gain_1v0 | 53.202 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
+| colamp | staircase | ss_1v1_70c | gain | 92.6 V/V | at least 90, at most 110 | met on the schematic |
+| colamp | staircase | ss_1v1_70c | inl | 0.02363 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | ss_1v1_70c | gain_1v0 | 81.798 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
+| colamp | staircase | ff_1v1_70c | gain | 91.26 V/V | at least 90, at most 110 | met on the schematic |
+| colamp | staircase | ff_1v1_70c | inl | 0.065501 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | ff_1v1_70c | gain_1v0 | 87.87 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
+| colamp | staircase | ff_1v3_0c | gain | 97.951 V/V | at least 90, at most 110 | met on the schematic |
+| colamp | staircase | ff_1v3_0c | inl | 0.079011 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | ff_1v3_0c | gain_1v0 | 92.587 V/V | at least 90, at most 110 | met on the schematic (stretch) |
+| colamp | staircase | ss_1v3_0c | gain | 103.94 V/V | at least 90, at most 110 | met on the schematic |
+| colamp | staircase | ss_1v3_0c | inl | 0.038529 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | ss_1v3_0c | gain_1v0 | 53.202 V/V | at least 90, at most 110 | missed on the schematic (stretch) |
+| colamp | staircase | ff_rc_high | gain | 98.345 V/V | at least 90, at most 110 | met on the schematic |
+| colamp | staircase | ff_rc_high | inl | 0.043628 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | ff_rc_high | gain_1v0 | 91.01 V/V | at least 90, at most 110 | met on the schematic (stretch) |
+| colamp | staircase | ss_rc_low | gain | 85.326 V/V | at least 90, at most 110 | missed on the schematic |
+| colamp | staircase | ss_rc_low | inl | 0.22115 % | at most 1 | met on the schematic (stretch) |
+| colamp | staircase | ss_rc_low | gain_1v0 | 54.689 V/V | at least 90, at most 110 | missed on the schematic (stretch) |

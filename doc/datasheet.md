@@ -108,9 +108,12 @@ Stage 1 is drawn whole by layout/stage1.tcl (`make layout`), 43,988 um2: the cap
 middle with its dummy ring, the bootstrapped switches beside their capacitors on either side, the
 op-amp below with its input pair interdigitated and its halves mirrored, and the cmfb and vcmref at
 its side. `signoff run signoff/stage1.toml` finds no DRC error, an LVS match and, on the
-capacitance-extracted netlist, a stage-1 gain of 5.116, 4.876 and 5.042 V/V at typ, slow and fast
+capacitance-extracted netlist, a stage-1 gain of 5.108, 4.868 and 5.034 V/V at typ, slow and fast
 (stage1_gain in the table above). A vdd track beside the op-amp's inn mirrors vbp's beside inp, so
-that both summing nodes see the same capacitance to quiet nets (doc/design-notes.md 37).
+that both summing nodes see the same capacitance to quiet nets (doc/design-notes.md 37), and in the
+op-amp's gate channel vss tracks run either side of cmc's track and of the two input tracks, so that
+cmc, which moves while the common-mode loop settles, keeps its charge off the summing nodes
+(doc/design-notes.md 51).
 
 ![stage 1 layout](stage1_layout.png)
 
@@ -122,8 +125,8 @@ that both summing nodes see the same capacitance to quiet nets (doc/design-notes
 
 ![settling bench](settling_typ.png)
 
-Written by doc/plots.py (`make plots`) from function, staircase, settling and model runs at typ
-(signoff sim, the benches of the sign-off run, stage 1 extracted).
+Written by doc/plots.py (`make plots`) from the function, staircase and settling runs at typ of a
+sign-off run and a model run at typ (signoff sim), all with stage 1 extracted.
 
 ## What changed from the 0.9 V original, and why
 
