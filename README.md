@@ -35,8 +35,10 @@ signoff`, then `make results` writes this table and the datasheet's), at the cor
 27 C), `slow` (ss 1.1 V 0 C) and `fast` (ff 1.3 V 70 C). Stage 1 is its capacitance-extracted
 layout in every bench but stability and noise (the testbench table says why); the netlist column
 names it. Every open row stands in `signoff/pending` with its reason. The IP still runs the
-single-stage op-amp: the two-stage op-amp that the settling and mismatch rows need latched under
-the auto-zero short and is not in the IP (doc/design-notes.md, entries 27 to 31). The IP has no
+single-stage op-amp: the two-stage op-amp that the settling and mismatch rows need is not in the
+IP after six attempts, which latched under the auto-zero short or, with one operating point, were
+too slow in the amplify phase or rang in their common-mode loops (doc/design-notes.md, entries 27
+to 31 and 46 to 50). The IP has no
 synthesizable logic (the clock generator is transistor-level), so there is no logic bench or
 OpenROAD flow.
 
