@@ -56,7 +56,7 @@ fix does not meet its limit yet stands in ``signoff/pending``.
        into 1/beta.
      - settling (gain_s1..3 beside the capacitor ratios); function, staircase
      - stage gains 4.95, 4.91, 3.93 (settling, typ); 95.8 V/V (function, typ); with stage 1
-       extracted 99.18 V/V (function, typ) and 90.5 to 99.2 V/V (staircase, three corners)
+       extracted 99.02 V/V (function, typ) and 90.35 to 99.07 V/V (staircase, three corners)
    * - R5
      - A boosted gate tracking a node at the rail reaches ~2.4 V to bulk at fast, while a stress
        bench that sweeps 0.2 to 0.6 V only would pass.

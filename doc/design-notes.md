@@ -298,10 +298,14 @@ the sizes below are enough to rebuild it.
     the middle of the phase; the edges keep their 5 ns.
 36. **`{vdd}` in a .control section is not a parameter**: the mismatch bench's figures failed. Fix:
     .csparam for every parameter that a control section reads.
-45. **The function bench on the extracted stage 1 took 23 min** (101,370 time points at 13.8 ms
-    each, typ), the sign-off run's longest path, and the CI came to 27 to 30 min. Fix: ngspice's
-    KLU solver for every bench (`options = "klu"` in signoff/colamp.toml): a 60 us cut of the same
-    deck took 56 s against 65 s with the default solver (scratch run, typ, extracted stage 1).
+45. **The function bench on the extracted stage 1 takes 23 to 24 min** (about 101,400 time points,
+    typ), the sign-off run's longest path, and the CI comes to 27 to 30 min. Tried: ngspice's KLU
+    solver for every bench (`options = "klu"` in signoff/colamp.toml). Alone on the machine a 60 us
+    cut of the same deck took 56 s against 65 s with the default solver (scratch run, typ,
+    extracted stage 1), but in the clean-clone CI, with every core busy, the function bench took
+    1430 s against 1398 s before and the CI 27.7 min: the gain does not survive a full machine. KLU
+    has no .noise, so the noise bench and the model's op-amp deck take the sparse solver. Open: the
+    function bench stays the CI's longest path.
 
 ## Error-and-noise model
 
